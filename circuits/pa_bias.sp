@@ -25,10 +25,11 @@ xwnd WN1 WN1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1        $ 2.5 uA/um, as the s
 xwnc VSWN VSS cap_cmim w=10u l=10u                        $ 150 fF against the switch's gate coupling
 
 * VCAS
-* replica of a fold cascode at its current density plus 0.35 V: the lv fold mirrors keep
-* 0.35 V across them whatever the corner
+* replica of a fold cascode at its current density plus 0.6 V: the lv fold mirrors keep
+* 0.4 V across them over their 90 to 100 mV of degeneration whatever the corner; rppd as
+* the degeneration, so the two follow each other over corners
 xcap VCAS BP VDDH VDDH sg13_hv_pmos w=7.5u l=1u ng=1       $ 15 uA
-xcar VCAS CA1 VSS rppd w=0.5u l=43u                       $ 23 kohm
+xcar VCAS CA1 VSS rppd w=0.5u l=75u                       $ 39 kohm
 xcad CA1 CA1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1        $ 15 uA/um, as a cascode
 xcac VCAS VSS cap_cmim w=10u l=10u
 
@@ -79,10 +80,10 @@ xlsd BLS BLS VSS VSS sg13_lv_nmos w=2u l=1u ng=1           $ 1/12.5 of an lshift
 * the latch inputs
 xrtl RTAIL VDDL VSS VSS sg13_lv_nmos w=0.34u l=0.13u ng=1  $ the tail scaled as the input device
 xrin RMIR VREF RTAIL VSS sg13_lv_nmos w=0.5u l=1u ng=1
-* 17.8:1 mirror: 1.2 uA units at tt, so a step is about 1.6 mV at the pins with the front
-* end's gain of 7 at 1.2 V
+* 8.9:1 mirror: 2.4 uA units at tt for the 6 um pair, so a step is about 1.5 mV at the pins
+* with the front end's gain of 7 at 1.2 V
 xrmd RMIR RMIR VDDL VDDL sg13_lv_pmos w=8u l=1u ng=6
-xrmo BTRIM RMIR VDDL VDDL sg13_lv_pmos w=0.45u l=1u ng=1
+xrmo BTRIM RMIR VDDL VDDL sg13_lv_pmos w=0.9u l=1u ng=2
 * unit diode: the same device as a trim_dac unit
 xrdi BTRIM BTRIM VSS VSS sg13_lv_nmos w=0.4u l=3u ng=1
 

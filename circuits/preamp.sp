@@ -5,37 +5,50 @@
 .subckt preamp INP INN OUTP OUTN BN BP VSWN VSWP VCAS CMC VDDH VSS
 
 * NMOS pair
-* L = 0.6 um: at 0.45 um the threshold's roll-off turns the kit's 3 nm length mismatch into
-* 2.4 mV of offset; at 0.6 um it is 0.7 mV. W.L = 78 um2 for 1.1 mV pair sigma from VT
-xn1 OUTN INP TN VSS sg13_hv_nmos w=130u l=0.6u ng=13
-xn2 OUTP INN TN VSS sg13_hv_nmos w=130u l=0.6u ng=13
+* L = 0.8 um: the threshold's roll-off turns the kit's 3 nm length mismatch into 0.53 mV of
+* offset a device at slow_cold (0.68 mV at 0.6 um, 0.39 at 1 um); W.L = 104 um2 for 0.97 mV
+* pair sigma from VT. 1 um cost another 8 % of the 2.2 V gain; a wider pair loads the outputs
+xn1 OUTN INP TN VSS sg13_hv_nmos w=130u l=0.8u ng=13
+xn2 OUTP INN TN VSS sg13_hv_nmos w=130u l=0.8u ng=13
 
 * NMOS tail
 * 15 times the 4/1 BN diode: 300 uA
 xtn TN BN VSS VSS sg13_hv_nmos w=60u l=1u ng=15          $ L = 1 um as the diode, 0.4 V of headroom
 
 * PMOS pair
-* L = 0.8 um for the same reason (1.1 mV a 3 nm length step at 0.6 um, 0.66 mV here); hv
-* PMOS is weak, so 560 um holds gm/Id near 9 at 300 uA a device at low common mode
-xp1 FA INP TP VDDH sg13_hv_pmos w=560u l=0.8u ng=56
-xp2 FB INN TP VDDH sg13_hv_pmos w=560u l=0.8u ng=56
+* L = 1 um for the same reason: 0.44 mV a 3 nm length step at slow_cold (0.58 mV at 0.8 um);
+* hv PMOS is weak, so 560 um holds gm/Id near 9 at 300 uA a device at low common mode.
+* The longer pair also widened the 0.2 V bandwidth (0.63 to 0.82 GHz at slow_cold)
+xp1 FA INP TP VDDH sg13_hv_pmos w=560u l=1u ng=56
+xp2 FB INN TP VDDH sg13_hv_pmos w=560u l=1u ng=56
 
 * PMOS tail
 * 15 times the 10/1 BP diode: 300 uA
 xtp TP BP VDDH VDDH sg13_hv_pmos w=150u l=1u ng=15      $ L = 1 um as the diode, 0.35 V of headroom
 
 * fold mirrors
-* lv devices keep FA/FB near 0.5 V, so the PMOS pair stays saturated at 0.2 V input;
-* W.L = 14 um2: about 1.5 mV of fold offset (sigma) at the pins at 0.2 V, with FA's pole kept
-* near 1 GHz; L = 1 um put the pole at 0.5 GHz
-xfd1 FA FA VSS VSS sg13_lv_nmos w=20u l=0.7u ng=4
-xfm1 FC1 FA VSS VSS sg13_lv_nmos w=20u l=0.7u ng=4
-xfd2 FB FB VSS VSS sg13_lv_nmos w=20u l=0.7u ng=4
-xfm2 FC2 FB VSS VSS sg13_lv_nmos w=20u l=0.7u ng=4
+* lv devices keep FA/FB near 0.6 V, so the PMOS pair stays saturated at 0.2 V input;
+* W.L = 14 um2 keeps FA's pole near 1 GHz (L = 1 um put it at 0.5 GHz). Undegenerated they
+* gave 1.5 mV of offset (sigma) at the pins at 0.2 V: a mirror passes gm/Id (9) times its
+* VT step, against the PMOS pair's gm/Id of 11
+xfd1 FA FA SD1 VSS sg13_lv_nmos w=20u l=0.7u ng=4
+xfm1 FC1 FA SM1 VSS sg13_lv_nmos w=20u l=0.7u ng=4
+xfd2 FB FB SD2 VSS sg13_lv_nmos w=20u l=0.7u ng=4
+xfm2 FC2 FB SM2 VSS sg13_lv_nmos w=20u l=0.7u ng=4
+
+* fold degeneration
+* 300 ohm, 90 to 100 mV at 300 uA: gm R = 0.9 at slow_cold and 0.5 at fast_hot, so a VT step
+* moves the current about 1.7 times less (0.76 to 0.90 mV of fold offset sigma at 0.2 V).
+* More cost bandwidth: the PMOS pair's drain capacitance sees 1/gm + R, while the mirrors'
+* own gate capacitance is bootstrapped
+xrd1 SD1 VSS VSS rppd w=8u l=9u                             $ 301 ohm; 69 um2 for matching
+xrm1 SM1 VSS VSS rppd w=8u l=9u
+xrd2 SD2 VSS VSS rppd w=8u l=9u
+xrm2 SM2 VSS VSS rppd w=8u l=9u
 
 * fold cascodes
 * hv devices take the output swing off the lv mirrors and hide their capacitance;
-* VCAS puts FC1/FC2 near 0.35 V at every corner
+* VCAS puts FC1/FC2 near 0.5 V at every corner, 0.4 V over the degeneration
 xfc1 OUTP VCAS FC1 VSS sg13_hv_nmos w=20u l=0.45u ng=2
 xfc2 OUTN VCAS FC2 VSS sg13_hv_nmos w=20u l=0.45u ng=2
 

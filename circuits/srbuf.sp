@@ -1,16 +1,19 @@
 * srbuf: set-reset latch on OUTP/OUTN driving DEC, sg13_lv, VDDL
 * Junction areas: the kit's MOS subcircuits compute as/ad/ps/pd from w and ng.
 .subckt srbuf OUTP OUTN DEC VDDL VSS
-* set: OUTP through one inverter to the pull-up
-* two gates on the set path and one on the reset path; a NOR latch took three with a stacked
-* PMOS rise on the way, 220 ps at ss and 105 C
-xsn SETB OUTP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1       $ fast fall of SETB turns the pull-up on
-xsp SETB OUTP VDDL VDDL sg13_lv_pmos w=2u l=0.13u ng=2     $ twice the NMOS: SETB back up in reset
+* input inverters, alike: OUTP and OUTN see the same gates whatever DEC holds. With the
+* pull-down's gate on OUTN, its Miller charge followed the last decision: 0.26 mV of history
+* band at fast_hot, decisions alternating
+xsn SETB OUTP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2       $ fast fall: sets DEC early
+xsp SETB OUTP VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1     $ slow rise, in the reset phase
+xrn RSTB OUTN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+xrp RSTB OUTN VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+* set: pull-up
 xpu DEC SETB VDDL VDDL sg13_lv_pmos w=4u l=0.13u ng=4      $ drives the flop's D and 10 fF outside
-* reset: OUTN straight to the pull-down
-xpd DEC OUTN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2        $ about the pull-up's strength
-* OUTN load matched to OUTP's inverter
-xdm VDDL OUTN VDDL VDDL sg13_lv_pmos w=2u l=0.13u ng=2     $ gate only: OUTN sees OUTP's 3 um of gate
+* reset: one more inverter to the pull-down
+xcn RST RSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcp RST RSTB VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=3      $ fast rise: the extra stage costs 30 ps
+xpd DEC RST VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2        $ about the pull-up's strength
 * keeper: holds DEC while both are low in reset
 xk1 DECB DEC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1      $ small: little load on DEC
 xk2 DECB DEC VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1
