@@ -34,7 +34,8 @@ cdout dout 0 10f
 
 * mean over the last 10 periods, after 30 periods of kickback settling
 .options method=gear reltol=1e-4
-.tran 5p {2n+40*tbit}
+* steps of at most 10 ps: 0.01 mV from 5 ps at slow_cold, in two thirds of the time
+.tran 5p {2n+40*tbit} 0 10p
 .meas tran vcm_latch_v avg par('(v(xdut.lsp)+v(xdut.lsn))/2') from={2n+30*tbit} to={2n+40*tbit}
 
 .save v(xdut.lsp) v(xdut.lsn)

@@ -37,7 +37,8 @@ cdout dout 0 10f
 
 * second rise at bit 8, second fall at bit 10: each after two periods of the other level
 .options method=gear reltol=1e-4
-.tran 5p {tstart+12*tbit}
+* steps of at most 10 ps: 0.4 ps from 5 ps at slow_cold, -40 C, in two thirds of the time
+.tran 5p {tstart+12*tbit} 0 10p
 .meas tran tcq_rise trig v(clk) val={vdd/2} td={tstart+8*tbit} rise=1
 + targ v(dec) val={vdd/2} td={tstart+8*tbit} rise=1
 .meas tran tcq_fall trig v(clk) val={vdd/2} td={tstart+10*tbit} rise=1

@@ -12,13 +12,18 @@
 //   phase 5..8  offset at 0.2, 0.7, 1.7 and 2.2 V common mode, SETTLE_CM clocks each
 //
 // Offset: the input at which the decisions turn from 0 to 1 (DEC = 1 iff input > trip).
-// An 11-bit successive approximation over -51.2 .. +51.15 mV finds the level L with the
-// trip point in [L, L + 0.05 mV): it reads 0 to 0.05 mV low (L + 0.025 mV is the bracket's
-// centre). One more decision at the end of the range the search reached tells a trip point
-// beyond it: the result is then -51.2 or +51.2 mV and saturated is set. Each step holds
-// its level, drops SETTLE_STEP decisions and takes the majority of DECISIONS; DEC read on
-// a rising edge shows the previous edge's decision. A DEC that reads x or z in any counted
-// decision makes the result invalid.
+// A successive approximation over a window of 2^n levels finds the level L with the trip
+// point in [L, L + 0.05 mV): it reads 0 to 0.05 mV low (L + 0.025 mV is the bracket's
+// centre). Where L is at an end of the window, one more decision there tells a trip point
+// beyond it: the result is then the window's end and saturated is set. Windows, all on the
+// same 0.05 mV grid within -51.2 .. +51.2 mV: phase 1 the whole range (11 bits); phase 2
+// +-6.4 mV around phase 1 (one trim step away); phase 4 +-6.4 mV around 0 (trimmed); phases
+// 5..8 +-12.8 mV around phase 4 (a shift beyond that fails its row either way). Inside its
+// window a trip point gives the same L as over the whole range. Each step holds its level,
+// drops SETTLE_STEP decisions and takes the majority of DECISIONS; DEC read on a rising edge
+// shows the previous edge's decision. A DEC that reads x or z in any counted decision makes
+// the result invalid. MODE 1 searches the whole range each time, and always spends the
+// decision at the end of the range.
 `timescale 1ps / 1ps
 
 module offset_probe #(
@@ -30,6 +35,9 @@ module offset_probe #(
     parameter int TRIM_TIMEOUT = 400,  // clocks to wait for done
     parameter int HOLD         = 2,    // clocks a result stays after phase steps
     parameter int RESET_CLOCKS = 4,    // clocks of reset at the start
+    parameter int STEP_BITS    = 8,    // phase 2: window of 2^STEP_BITS levels around phase 1
+    parameter int TRIM_BITS    = 8,    // phase 4: window around 0
+    parameter int CM_BITS      = 9,    // phases 5..8: window around phase 4
     parameter int MODE         = 0     // 0: the trim sequence; 1: the DAC's step and range
 ) (
     input  logic               clk,
@@ -68,30 +76,38 @@ module offset_probe #(
         high = (2 * ones > DECISIONS);
     endtask
 
-    // offset by successive approximation, then the range check
-    task automatic bisect(output logic signed [11:0] trip, output logic sat,
+    // offset by successive approximation over 2^bits levels around centre, kept within
+    // BOTTOM .. TOP, then the check beyond an end that the search reached
+    task automatic bisect(input logic signed [11:0] centre, input int bits,
+                          output logic signed [11:0] trip, output logic sat,
                           output logic unknown);
-        logic [10:0] word;  // level + 1024
-        logic        high;
+        int   low, word, top;
+        logic high;
         unknown = 1'b0;
         sat     = 1'b0;
-        word    = '0;
-        for (int b = 10; b >= 0; b--) begin
-            word[b] = 1'b1;
-            decide($signed({1'b0, word}) - 12'sd1024, high, unknown);
+        low     = int'(centre) - (1 << (bits - 1));
+        if (low < int'(BOTTOM))
+            low = int'(BOTTOM);
+        if (low + (1 << bits) > int'(TOP))
+            low = int'(TOP) - (1 << bits);
+        top  = low + (1 << bits);
+        word = 0;
+        for (int b = bits - 1; b >= 0; b--) begin
+            word += 1 << b;
+            decide(12'(low + word), high, unknown);
             if (high)
-                word[b] = 1'b0;  // input above the trip point
+                word -= 1 << b;  // input above the trip point
         end
-        trip = $signed({1'b0, word}) - 12'sd1024;
-        if (word == '0) begin
-            decide(BOTTOM, high, unknown);
+        trip = 12'(low + word);
+        if (word == 0) begin
+            decide(12'(low), high, unknown);
             if (high)
-                sat = 1'b1;      // a 1 at -51.2 mV: trip point below the range
-        end else begin
-            decide(TOP, high, unknown);
-            if (!high && word == '1) begin
-                sat  = 1'b1;     // a 0 at +51.2 mV: trip point above the range
-                trip = TOP;
+                sat = 1'b1;      // a 1 at the bottom: trip point below the window
+        end else if (word == (1 << bits) - 1 || MODE == 1) begin
+            decide(12'(top), high, unknown);
+            if (!high && word == (1 << bits) - 1) begin
+                sat  = 1'b1;     // a 0 at the top: trip point above the window
+                trip = 12'(top);
             end
         end
     endtask
@@ -129,6 +145,7 @@ module offset_probe #(
     endfunction
 
     logic signed [11:0] trip;
+    logic signed [11:0] trimmed;  // phase 4: the centre of phases 5..8
     logic               sat;
     logic               unknown;
     logic               seen;
@@ -155,20 +172,20 @@ module offset_probe #(
                 fuse_code    <= dac_code_step(i);
                 search_force <= (i == 4);
                 repeat (SETTLE_CODE) @(posedge clk);
-                bisect(trip, sat, unknown);
+                bisect(12'sd0, 11, trip, sat, unknown);
                 publish(trip, sat, unknown);
             end
         end else begin
 
         // settle at 1.2 V, fuse code 0
         repeat (SETTLE_START) @(posedge clk);
-        bisect(trip, sat, unknown);
+        bisect(12'sd0, 11, trip, sat, unknown);
         publish(trip, sat, unknown);
 
-        // fuse code -1
+        // fuse code -1, one step from code 0
         fuse_code <= 5'b11111;
         repeat (SETTLE_CODE) @(posedge clk);
-        bisect(trip, sat, unknown);
+        bisect(trip, STEP_BITS, trip, sat, unknown);
         publish(trip, sat, unknown);
 
         // trim search at exactly 0 V
@@ -196,14 +213,15 @@ module offset_probe #(
 
         // found code at 1.2 V
         repeat (SETTLE_CODE) @(posedge clk);
-        bisect(trip, sat, unknown);
+        bisect(12'sd0, TRIM_BITS, trip, sat, unknown);
         publish(trip, sat, unknown);
+        trimmed = trip;
 
         // common mode 0.2, 0.7, 1.7, 2.2 V
         for (int i = 0; i < 4; i++) begin
             common_mode <= cm_step(i);
             repeat (SETTLE_CM) @(posedge clk);
-            bisect(trip, sat, unknown);
+            bisect(trimmed, CM_BITS, trip, sat, unknown);
             publish(trip, sat, unknown);
         end
         end

@@ -11,13 +11,14 @@ import sys
 
 LEAD = 16       # bits before the sequence: settling of the front end and the retiming flop
 TRAIL = 4       # bits after it: the pipeline empties
+BITS = 127      # one PRBS7 period
 LATENCY = 2     # rising edges from the sampling edge of a bit to the one that DOUT is read before
 START = 5e-9    # first data edge, after the flop's reset
 EDGE = 125e-12  # 0 to 100 % of a data edge, 100 ps from 10 to 90 %
 FRONT_END = 470e-12  # pins to latch inputs at tt (zero crossing to zero crossing): the clock waits for it
 
 
-def prbs7(count=127, state=0x7F):
+def prbs7(count=BITS, state=0x7F):
     """Bits of x^7 + x^6 + 1 from a Fibonacci register seeded with all ones."""
     bits = []
     for _ in range(count):
@@ -107,11 +108,11 @@ def errors(path):
         raise RecordError(f"{path}: the clock swings only {high - low:.3g} V")
     edges = rising_edges(times, clock, (low + high) / 2)
     bits = pattern()
-    if len(edges) < LEAD + 127 + LATENCY:
+    if len(edges) < LEAD + BITS + LATENCY:
         raise RecordError(f"{path}: {len(edges)} rising clock edges, fewer than the sequence needs")
     period = (edges[-1] - edges[0]) / (len(edges) - 1)
     wrong = 0
-    for k in range(LEAD, LEAD + 127):
+    for k in range(LEAD, LEAD + BITS):
         level = (level_at(times, dout, edges[k + LATENCY] - period / 4) - low) / (high - low)
         wrong += not (level > 0.7 and bits[k] or level < 0.3 and not bits[k])
     return wrong
@@ -122,17 +123,19 @@ def main(argv=None):
     verbs = parser.add_subparsers(dest="verb", required=True)
     write = verbs.add_parser("stimulus", help="print the deck lines of the stimulus")
     write.add_argument("rate", type=float, help="bit rate, b/s")
-    check = verbs.add_parser("check", help="print errors = N for a DOUT record")
+    check = verbs.add_parser("check", help="print errors = N and bits_right = M of 127 for a DOUT record")
     check.add_argument("record")
     args = parser.parse_args(argv)
     if args.verb == "stimulus":
         sys.stdout.write(stimulus(args.rate))
         return 0
     try:
-        print(f"errors = {errors(args.record)}")
+        wrong = errors(args.record)
     except RecordError as error:
         print(f"prbs check: {error}", file=sys.stderr)
         return 1
+    print(f"errors = {wrong}")
+    print(f"bits_right = {BITS - wrong}")
     return 0
 
 

@@ -41,7 +41,9 @@ cdout dout 0 10f
 
 .control
 save v(clk) v(dout) v(clksrc) v(vddh) v(vddl) i(vvddh) i(vvddl)
-tran 5p $&tstop
+* steps of at most 25 ps: DOUT at every sampling instant and the power agree with 5 ps
+* (to 0.01 of the swing and 0.01 %) at slow_cold, in half the time
+tran 5p $&tstop 0 25p
 wrdata dout.txt v(clk) v(dout)
 let psup = -v(vddh)*i(vvddh) - v(vddl)*i(vvddl) + v(clk)*(v(clksrc)-v(clk))/50
 meas tran psup_avg avg psup from=$&tfrom to=$&tto

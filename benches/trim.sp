@@ -31,13 +31,16 @@ cdec dec 0 10f
 cdout dout 0 10f
 
 .options method=gear reltol=1e-4
-.tran 10p 960n
+* steps of at most 25 ps: the figures agree with 10 ps to a tenth of the 0.05 mV grid (50 ps
+* moved some by two); the run stops once phase 8 is out, near 0.51 us, and at 960 ns at most
+.tran 10p 960n 0 25p
 
 .control
 * the bridges would cut trtol to 1, and the run to a seventh of its pace; the analog parts keep
 * the default, and the digital events still set breakpoints
 set xtrtol=7
 save v(vddl) v(padp) v(padn) v(phase) v(sat) v(invalid) v(t0) v(t1) v(t2) v(t3) v(t4) v(clk) v(dec) v(dout) v(vlevel) v(vcmsel) v(srch)
+stop when v(phase) > 7.9
 run
 .include trim_figures.inc
 .endc

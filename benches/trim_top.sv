@@ -5,13 +5,19 @@
 //   d_out  level[11:0] common_mode[4:0] phase[3:0] trim_code[4:0] search saturated
 //          invalid done
 // Every .vvp of this module is compiled with -s trim_top so that it is the only root.
+//
+// Settle counts: BTRIM and the latch common mode settle with a time constant near 40 ns after
+// the start and after each common-mode step, so no count short of about 150 clocks settles
+// them to the 0.05 mV grid. Against a run with 160, 144 and 48 clocks (same two samples) these
+// counts left the offsets within 2 grid steps at tt, the former 64, 48 and 8 within 3; at
+// slow_cold, where the comparator's decision follows its history, within 6 and 3.
 `timescale 1ps / 1ps
 
 module trim_top #(
     parameter int SETTLE       = 3,    // trim search: dropped samples a code
-    parameter int SETTLE_START = 64,   // instrument: clocks before phase 1
-    parameter int SETTLE_CM    = 48,   // instrument: clocks after a common-mode step
-    parameter int SETTLE_CODE  = 8,    // instrument: clocks after a code change
+    parameter int SETTLE_START = 16,   // instrument: clocks before phase 1
+    parameter int SETTLE_CM    = 16,   // instrument: clocks after a common-mode step
+    parameter int SETTLE_CODE  = 4,    // instrument: clocks after a code change
     parameter int SETTLE_STEP  = 1,    // instrument: decisions dropped a level
     parameter int DECISIONS    = 1     // instrument: decisions a level
 ) (

@@ -1,5 +1,7 @@
 """The PRBS7 stimulus and the DOUT bit check, on records with known answers."""
 
+import contextlib
+import io
 import os
 import sys
 import tempfile
@@ -10,9 +12,14 @@ import prbs  # noqa: E402
 
 PERIOD = 1.25e-9
 VDD = 1.2
+LATENCY = 2  # DOUT shows bit k before rising edge k + 2: written here, not read from the checker
+
+# x^7 + x^6 + 1 from all ones, one period
+PRBS7 = ("1111111000000100000110000101000111100100010110011101010011111010000111000100100110110101"
+         "101111011000110100101110111001100101010")
 
 
-def record(path, bits_out, latency=prbs.LATENCY, swing=VDD, clock=True, step=25e-12):
+def record(path, bits_out, latency=LATENCY, swing=VDD, clock=True, step=25e-12):
     """A DOUT record as wrdata writes it: clock edges at k tbit, DOUT = bit k after edge k + latency - 1."""
     count = len(bits_out) + latency + 2
     rows = []
@@ -29,7 +36,30 @@ def record(path, bits_out, latency=prbs.LATENCY, swing=VDD, clock=True, step=25e
         stream.write("\n".join(rows) + "\n")
 
 
+def pwl_at(points, when):
+    """The PWL's level at a time, points as (time, level) pairs."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= when <= t1:
+            return v0 + (v1 - v0) * (when - t0) / (t1 - t0) if t1 > t0 else v1
+    raise AssertionError(f"the stimulus has no point around {when:.4g} s")
+
+
 class Sequence(unittest.TestCase):
+    def test_prbs7_bits(self):
+        self.assertEqual("".join(map(str, prbs.prbs7())), PRBS7)
+        self.assertEqual(prbs.pattern(), [int(bit) for bit in "0101010101010101" + PRBS7 + "0101"])
+
+    def test_stimulus_at_mid_bit(self):
+        for rate in (800e6, 1.25e9):
+            lines = prbs.stimulus(rate).split("\n")
+            points = [(float(time), float(level)) for time, level in
+                      (line.split()[1:] for line in lines if line.startswith("+ ") and len(line.split()) == 3)]
+            expected = [int(bit) for bit in "0101010101010101" + PRBS7 + "0101"]
+            self.assertEqual(len(expected), 147)
+            for k, bit in enumerate(expected):
+                level = pwl_at(points, 5e-9 + (k + 0.5) / rate)  # first edge at 5 ns
+                self.assertAlmostEqual(level, 2 * bit - 1, delta=1e-9, msg=f"bit {k} at {rate:g} b/s")
+
     def test_prbs7_is_maximal(self):
         bits = prbs.prbs7()
         self.assertEqual(len(bits), 127)
@@ -89,10 +119,25 @@ class Check(unittest.TestCase):
         self.assertEqual(prbs.errors(self.path), 127)
 
     def test_latency_off_by_one(self):
-        record(self.path, prbs.pattern(), latency=prbs.LATENCY + 1)
+        record(self.path, prbs.pattern(), latency=3)
         self.assertGreater(prbs.errors(self.path), 40)
-        record(self.path, prbs.pattern(), latency=prbs.LATENCY - 1)
+        record(self.path, prbs.pattern(), latency=1)
         self.assertGreater(prbs.errors(self.path), 40)
+
+    def test_check_prints_errors_and_bits_right(self):
+        bits = list(prbs.pattern())
+        for k in (prbs.LEAD + 5, prbs.LEAD + 6, prbs.LEAD + 100):
+            bits[k] ^= 1
+        record(self.path, bits)
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            self.assertEqual(prbs.main(["check", self.path]), 0)
+        self.assertEqual(printed.getvalue().split("\n"), ["errors = 3", "bits_right = 124", ""])
+        record(self.path, prbs.pattern())
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            self.assertEqual(prbs.main(["check", self.path]), 0)
+        self.assertIn("bits_right = 127", printed.getvalue())
 
     def test_output_between_the_rails(self):
         record(self.path, [0.5] * len(prbs.pattern()))

@@ -43,17 +43,36 @@ class TrimFigures(unittest.TestCase):
         self.assertEqual(figures["code"], 15)
 
     def test_flags_fail_their_figures(self):
-        figures = run(lambda text: text.replace(".param sat1=0 inv5=0", ".param sat1=1 inv5=0"))
+        figures = run(lambda text: text.replace("sat1=0 ", "sat1=1 "))
         self.assertIsNone(figures["offset_raw_mv"])
         self.assertAlmostEqual(figures["offset_mv"], 0.425, delta=1e-3)
         self.assertAlmostEqual(figures["cm_shift_mv"], 4.0, delta=1e-3)
-        figures = run(lambda text: text.replace(".param sat1=0 inv5=0", ".param sat1=0 inv5=1"))
+        figures = run(lambda text: text.replace("inv5=0", "inv5=1"))
         self.assertAlmostEqual(figures["offset_raw_mv"], 2.825, delta=1e-3)
+        self.assertAlmostEqual(figures["offset_mv"], 0.425, delta=1e-3)
         self.assertIsNone(figures["cm_shift_mv"])
+
+    def test_flags_of_the_search_and_the_trimmed_offset_fail_the_trim(self):
+        # invalid at phase 3 (the search), then saturated at phase 4 (the trimmed offset): each
+        # fails the trimmed offset, the code and the shift, and leaves the raw offset standing
+        for flag in ("inv3", "sat4"):
+            figures = run(lambda text: text.replace(f"{flag}=0", f"{flag}=1"))
+            self.assertAlmostEqual(figures["offset_raw_mv"], 2.825, delta=1e-3, msg=flag)
+            self.assertIsNone(figures["offset_mv"], flag)
+            self.assertIsNone(figures["code"], flag)
+            self.assertIsNone(figures["cm_shift_mv"], flag)
+        # saturated at phase 3 is the code at an end of its range: the offset at phase 4 judges it
+        figures = run(lambda text: text.replace("bsat sat 0 v = 1.2*(", "bsat sat 0 v = 1.2*((time > 25n)*(time < 35n) + "))
+        self.assertAlmostEqual(figures["offset_mv"], 0.425, delta=1e-3)
+        self.assertEqual(figures["code"], -3)
 
     def test_record_that_stops_early_gives_no_shift(self):
         figures = run(lambda text: text.replace(" 70n 6 70.05n 7 80n 7 80.05n 8)", ")"))
+        self.assertAlmostEqual(figures["offset_mv"], 0.425, delta=1e-3)  # the deck ran
         self.assertIsNone(figures.get("cm_shift_mv"))
+
+    def test_missing_figures_file_gives_nothing(self):
+        self.assertEqual(run(lambda text: text.replace("trim_figures.inc", "no_such_figures.inc")), {})
 
 
 if __name__ == "__main__":

@@ -2,10 +2,12 @@
 //
 // Each case runs the whole trim sequence against a comparator of known trip point and
 // reads every result at the instant phase steps, as the deck does. Clean cases: each
-// offset within 0.1 mV (and in [-50, 0] uV of the trip point, the instrument's LSB), no
-// flag; a trip point beyond +-51.2 mV saturated at the end of the range; the found code as
-// predicted and, in range, within half a step of zero. DEC held at x, at z or garbled:
-// every result flagged invalid.
+// offset in [-50, 0] uV of the trip point (the instrument's LSB), no flag, where the trip
+// point lies in the phase's window; a trip point beyond the window saturated at the window's
+// end. Windows, in LSB of 50 uV: phase 1 [-1024, 1024); phase 2 256 levels around phase 1's
+// result; phase 4 256 around 0; phases 5..8 512 around phase 4's result; each kept within
+// [-1024, 1024]. The found code as predicted and, in range, within half a step of zero. DEC
+// held at x, at z or garbled: every result flagged invalid.
 `timescale 1ps / 1ps
 
 module probe_case #(
@@ -27,6 +29,8 @@ module probe_case #(
     logic               search, saturated, invalid, done;
     logic               dec, dout;
     int                 found;      // code found in phase 3
+    int                 raw;        // phase 1's result, LSB: the centre of phase 2's window
+    int                 trimmed;    // phase 4's result, LSB: the centre of phases 5..8
 
     trim_top top (
         .clk(clk), .dec(dec), .dout(dout), .level(level), .common_mode(common_mode),
@@ -63,16 +67,27 @@ module probe_case #(
         end
     endtask
 
-    task automatic check_offset(input int k, input int trip);
-        int got;
+    // the window of 2^bits levels around centre, kept within [-1024, 1024], in LSB
+    task automatic window(input int centre, input int bits, output int low, output int top);
+        low = centre - (1 << (bits - 1));
+        if (low < -1024)
+            low = -1024;
+        if (low + (1 << bits) > 1024)
+            low = 1024 - (1 << bits);
+        top = low + (1 << bits);
+    endtask
+
+    task automatic check_offset(input int k, input int trip, input int centre, input int bits);
+        int got, low, top;
         got = int'(level) * 50;
-        if (trip >= 51200) begin
-            check(saturated === 1'b1 && level === 12'sd1024,
-                  $sformatf("phase %0d: trip %0d uV above range, got %0d uV sat %b",
+        window(centre, bits, low, top);
+        if (trip >= top * 50) begin
+            check(saturated === 1'b1 && int'(level) == top,
+                  $sformatf("phase %0d: trip %0d uV above the window, got %0d uV sat %b",
                             k, trip, got, saturated));
-        end else if (trip < -51200) begin
-            check(saturated === 1'b1 && level === -12'sd1024,
-                  $sformatf("phase %0d: trip %0d uV below range, got %0d uV sat %b",
+        end else if (trip < low * 50) begin
+            check(saturated === 1'b1 && int'(level) == low,
+                  $sformatf("phase %0d: trip %0d uV below the window, got %0d uV sat %b",
                             k, trip, got, saturated));
         end else begin
             check(saturated === 1'b0 && got - trip <= 0 && got - trip > -50
@@ -100,8 +115,11 @@ module probe_case #(
                       $sformatf("phase %0d: DEC unknown but result not invalid", k));
             end else begin
                 case (k)
-                    1: check_offset(k, trip_at(0, 12));
-                    2: check_offset(k, trip_at(-1, 12));
+                    1: begin
+                        check_offset(k, trip_at(0, 12), 0, 11);
+                        raw = int'(level);
+                    end
+                    2: check_offset(k, trip_at(-1, 12), raw, 8);
                     3: begin
                         c = int'($signed(trim_code));
                         found = c;
@@ -119,11 +137,14 @@ module probe_case #(
                                   $sformatf("phase 3: residual %0d uV at code %0d",
                                             trip_at(c, 12), c));
                     end
-                    4: check_offset(k, trip_at(found, 12));
-                    5: check_offset(k, trip_at(found, 2));
-                    6: check_offset(k, trip_at(found, 7));
-                    7: check_offset(k, trip_at(found, 17));
-                    8: check_offset(k, trip_at(found, 22));
+                    4: begin
+                        check_offset(k, trip_at(found, 12), 0, 8);
+                        trimmed = int'(level);
+                    end
+                    5: check_offset(k, trip_at(found, 2), trimmed, 9);
+                    6: check_offset(k, trip_at(found, 7), trimmed, 9);
+                    7: check_offset(k, trip_at(found, 17), trimmed, 9);
+                    8: check_offset(k, trip_at(found, 22), trimmed, 9);
                     default: check(0, $sformatf("phase %0d beyond the sequence", k));
                 endcase
             end
@@ -134,9 +155,88 @@ module probe_case #(
 
 endmodule
 
+// The trim logic never answers: the instrument alone, DONE held low (and SEARCH held as given),
+// the code on T is the instrument's fuse code. The search phase must end by the time-out, no
+// sooner than TRIM_TIMEOUT clocks, with the result invalid; the offsets before and after it
+// stand, at code 0.
+module stuck_case #(
+    parameter int   TRIP_UV = 2100,
+    parameter logic SEARCH  = 1'b0,  // SEARCH held at this level
+    parameter logic DONE    = 1'b0   // DONE held at this level
+) (
+    input  logic clk,
+    output int   passed,
+    output int   failed,
+    output logic finished
+);
+
+    logic signed [11:0] level;
+    logic [4:0]         common_mode, fuse_code;
+    logic [3:0]         phase;
+    logic               saturated, invalid, dec, dout;
+    logic               rst_n, fuse_valid, trim_start;
+    time                started;
+
+    offset_probe probe (
+        .clk(clk), .dec(dec), .dout(dout), .code(fuse_code), .search(SEARCH), .done(DONE),
+        .rst_n(rst_n), .fuse_valid(fuse_valid), .fuse_code(fuse_code), .trim_start(trim_start),
+        .level(level), .common_mode(common_mode), .phase(phase), .saturated(saturated),
+        .invalid(invalid), .search_force()
+    );
+
+    comparator_model comparator (
+        .clk(clk), .trip_uv(TRIP_UV), .level(level), .common_mode(common_mode),
+        .code(fuse_code), .search(1'b0), .dec(dec), .dout(dout)
+    );
+
+    task automatic check(input bit ok, input string what);
+        if (ok) passed++;
+        else begin
+            failed++;
+            $display("FAIL stuck case search %b done %b: %s", SEARCH, DONE, what);
+        end
+    endtask
+
+    initial begin
+        passed   = 0;
+        failed   = 0;
+        finished = 1'b0;
+        started  = 0;
+    end
+
+    always @(posedge trim_start)
+        started = $time;
+
+    always @(phase) begin
+        int k, got;
+        k = int'(phase);
+        got = int'(level) * 50;
+        case (k)
+            0: ;
+            1, 2: check(invalid === 1'b0 && saturated === 1'b0
+                        && got - (TRIP_UV + (k - 1) * 1600) <= 0
+                        && got - (TRIP_UV + (k - 1) * 1600) > -50,
+                        $sformatf("phase %0d: got %0d uV, invalid %b", k, got, invalid));
+            3: begin
+                check(invalid === 1'b1, "phase 3: no answer, yet the result is not invalid");
+                check(started != 0 && $time - started >= 400 * 1250,
+                      $sformatf("phase 3 came %0t ps after the start, before the time-out",
+                                $time - started));
+            end
+            4, 5, 6, 7, 8:
+                check(invalid === 1'b0 && got - TRIP_UV <= 0 && got - TRIP_UV > -50,
+                      $sformatf("phase %0d: got %0d uV at code 0, invalid %b", k, got, invalid));
+            default: check(0, $sformatf("phase %0d beyond the sequence", k));
+        endcase
+        if (k == 8)
+            finished = 1'b1;
+    end
+
+endmodule
+
 module offset_probe_tb;
 
-    localparam int CASES = 16;
+    localparam int CASES = 23;
 
     logic clk = 1'b0;
     always #625 clk = ~clk;  // 800 MHz
@@ -168,6 +268,14 @@ module offset_probe_tb;
     probe_case #(.TRIP_UV(  3270), .MODE(2))     c13 (clk, passed[13], failed[13], finished[13]);
     probe_case #(.TRIP_UV(  3270), .MODE(3))     c14 (clk, passed[14], failed[14], finished[14]);
     probe_case #(.TRIP_UV(-12400), .MODE(3))     c15 (clk, passed[15], failed[15], finished[15]);
+    // window edges: common-mode shifts of 12.7 and 12.9 mV at the ends, steps of 6.3 and 6.5 mV
+    probe_case #(.TRIP_UV(  3270), .CM_UV( 1270)) c19 (clk, passed[19], failed[19], finished[19]);
+    probe_case #(.TRIP_UV( -2000), .CM_UV(-1290)) c20 (clk, passed[20], failed[20], finished[20]);
+    probe_case #(.TRIP_UV(  1000), .STEP_UV(6300)) c21 (clk, passed[21], failed[21], finished[21]);
+    probe_case #(.TRIP_UV(  1000), .STEP_UV(6500)) c22 (clk, passed[22], failed[22], finished[22]);
+    stuck_case #(.SEARCH(1'b0))                 c16 (clk, passed[16], failed[16], finished[16]);
+    stuck_case #(.SEARCH(1'b1))                 c17 (clk, passed[17], failed[17], finished[17]);
+    stuck_case #(.SEARCH(1'b0), .DONE(1'b1))    c18 (clk, passed[18], failed[18], finished[18]);
 
     initial begin
         int p, f;
