@@ -1,24 +1,45 @@
 # akara-slicer: build, tests and sign-off
-#   make                  the .vvp files that the trim bench runs through d_cosim
+#   make                  the .vvp files for d_cosim, the generated netlists and stimuli, the GDS
 #   make test             the project's own tests (measurement code, logic instrument)
 #   make signoff          signoff run on every configuration in signoff/
 #   make check            test, then signoff: what CI runs
-#   make sim BENCH=prbs CORNER=tt [AT=vcm=0.2]   one bench at one corner, while designing
-#   make review           the design review's own runs (see docs/design-review.md)
+#   make sim BENCH=prbs CORNER=tt [AT=vcm=0.2] [JOBS=2]   one bench at one corner, while designing
+#   make review           the design review's own runs (see the design review)
+#   make layout           build/gds/slicer_core.gds from layout/slicer_core.py (the kit's PCells)
+#   make crossings        the corners' crossings and the power-up runs, outside CI [JOBS=4]
+#   make mc               the trim bench on 40 mismatch samples at slow_cold, outside CI [JOBS=2]
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCH ?= prbs
 CORNER ?= tt
 AT ?=
+JOBS ?=
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# generated files, committed: the trim DAC's netlist and the PRBS stimuli
+GENERATED := circuits/trim_dac.sp benches/prbs7_800.inc benches/prbs7_1g25.inc
 
 include logic/logic.mk
 
-.PHONY: all test signoff check sim clean review review-r1 review-r2 review-r3 review-r4 review-r5
+.PHONY: all test signoff check sim clean layout crossings mc review review-r1 review-r2 review-r3 review-r4 review-r5 review-cm
 
-all: logic
+all: logic $(GENERATED) layout
+
+circuits/trim_dac.sp: circuits/trim_dac.py
+	$(PYTHON) circuits/trim_dac.py $@.tmp && mv $@.tmp $@
+
+benches/prbs7_800.inc: benches/prbs.py
+	$(PYTHON) benches/prbs.py stimulus 800e6 >$@.tmp && mv $@.tmp $@
+
+benches/prbs7_1g25.inc: benches/prbs.py
+	$(PYTHON) benches/prbs.py stimulus 1.25e9 >$@.tmp && mv $@.tmp $@
+
+# the drawn comparator and trim DAC: a klayout.db script; the GDS is built, never committed
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout:
+	mkdir -p build/gds
+	PYTHONPYCACHEPREFIX=build/pycache $(KLAYOUT_PYTHON) layout/slicer_core.py build/gds/slicer_core.gds
 
 test: logic
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -30,10 +51,34 @@ signoff: all
 check: test signoff
 
 sim: all
-	$(SIGNOFF) sim signoff/slicer.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
+	$(SIGNOFF) sim signoff/slicer.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT)) $(if $(JOBS),-j $(JOBS))
+
+# the crossings of the specification's ranges that the sign-off corners leave out, outside CI
+# (corners in review/crossings.toml as name:temp:vdd:vddh); then the power-up runs. Results in
+# build/crossings/<corner>/spec/table.md and build/crossings/powerup/
+CROSSINGS := ss_hot_low:105:1.08:3.0 ff_cold_high:-40:1.32:3.6 ff_hot_low:105:1.08:3.0 \
+	tt_wcs:27:1.2:3.3 tt_bcs:27:1.2:3.3 ss_bcs:-40:1.08:3.0 ff_wcs:105:1.32:3.6 sf:27:1.2:3.3 fs:27:1.2:3.3
+
+crossings: all
+	@set -e; for entry in $(CROSSINGS); do \
+	    set -- $$(echo $$entry | tr : ' '); \
+	    echo "== crossing $$1"; \
+	    $(SIGNOFF) sim review/crossings.toml prbs --corner $$1 --at vcm=0.2,2.2 $(if $(JOBS),-j $(JOBS)) \
+	        --out build/crossings/$$1/prbs; \
+	    $(SIGNOFF) sim review/crossings.toml delay cm loop --corner $$1 --at vcm=0.2,2.2 --at temp=$$2 \
+	        --at vdd=$$3 --at vddh=$$4 $(if $(JOBS),-j $(JOBS)) --out build/crossings/$$1/short; \
+	    $(SIGNOFF) sim review/crossings.toml trim --corner $$1 --samples 2 $(if $(JOBS),-j $(JOBS)) --out build/crossings/$$1/trim; \
+	done
+	$(SIGNOFF) sim review/crossings.toml powerup --corner slow_cold,fast_hot --at first=1,0 \
+	    $(if $(JOBS),-j $(JOBS)) --out build/crossings/powerup
+
+# offset_cm_shift on 40 samples (seeds 1 to 40) at slow_cold, outside CI: the rows that run the
+# trim bench, in build/mc/spec/table.md; each sample's figures in build/mc/spec/values.csv
+mc: all
+	$(SIGNOFF) sim signoff/slicer.toml trim --corner slow_cold --samples 40 $(if $(JOBS),-j $(JOBS)) --out build/mc
 
 # the design review's own runs: thin wrappers of signoff sim, results in build/signoff/slicer.sim.*
-review: review-r1 review-r2 review-r3 review-r4 review-r5
+review: review-r1 review-r2 review-r3 review-r4 review-r5 review-cm
 
 review-r1: all
 	$(SIGNOFF) sim signoff/slicer.toml r1_currents --corner slow_cold,fast_hot
@@ -49,6 +94,11 @@ review-r4: all
 
 review-r5: all
 	$(SIGNOFF) sim signoff/slicer.toml fe_ac --corner tt,slow_cold,fast_hot --at vcm=0.2,1.2,2.2
+
+# the front end's common-mode shift, estimated by .dc on 40 mismatch samples at each corner
+review-cm: all
+	$(SIGNOFF) sim signoff/slicer.toml cm_shift_fe --corner tt,slow_cold,fast_hot --samples 40 \
+	    $(if $(JOBS),-j $(JOBS)) --out build/review-cm
 
 clean:
 	rm -rf build spec

@@ -63,13 +63,29 @@ bandwidth or the latch's 400 ps evaluation phase at 1.25 GHz sets it has not bee
 On a machine with the tools below, from the project root:
 
 ```
-make sim BENCH=prbs CORNER=tt     # the main job: 127 PRBS7 bits at 800 Mb/s at the typical corner
-make check                        # the project's tests, then signoff run on every configuration in signoff/
+make sim BENCH=prbs CORNER=tt JOBS=3   # the main job: 127 PRBS7 bits at 800 Mb/s, typical corner
+make check                             # the project's tests, then signoff run on every configuration in signoff/
 ```
 
-Both build what they need first (`make` compiles the trim logic for ngspice's d_cosim). Tools:
-`signoff`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 (standard library
-only), GNU make, and the IHP SG13G2 kit under `PDK_ROOT`. `bash .ci/run` is what CI runs.
+The main job runs the PRBS bench at three input common modes (0.2, 1.2 and 2.2 V), each in its
+own ngspice run, and prints `errors` and `bits_right` for each. One corner on one run is a
+designer's check, not the row's sign-off: the rows hold at every corner and point that
+`signoff run` simulates. `JOBS` sets how many runs go side by side (one core each).
+
+Both build what they need first: `make` compiles the trim logic for ngspice's d_cosim, writes
+the generated netlist and stimuli, and draws slicer_core's GDS. Tools: `signoff`, ngspice 45 with
+XSPICE and d_cosim, Icarus Verilog 13, Python 3 (standard library only), KLayout's Python
+module (the interpreter named by `PYTHON_EXE`), Magic and netgen (run by `signoff` for LVS and
+extraction), GNU make, and the IHP SG13G2 kit under `PDK_ROOT`. `bash .ci/run` is what CI runs;
+it prints its wall time and its CPU time at the end.
+
+Runs outside CI, whose results are kept in the design review:
+
+| target | what it runs |
+|---|---|
+| `make crossings` | each block's shortest benches at nine crossings of the corners' process, supply, temperature and passives (review/crossings.toml), then four power-up runs |
+| `make mc` | the trim bench on 40 mismatch samples at slow_cold |
+| `make review` | the design review's own benches (currents, DAC step, first-stage bias, gain and bandwidth, the front end's common-mode shift on 40 samples) |
 
 ## Ports
 
@@ -105,10 +121,10 @@ appears on `code_out` with `done`; a fused part sets `fuse_valid` and `fuse_code
 | folder | what |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; `trim_dac.sp` is written by `trim_dac.py` |
+| layout/ | `slicer_core.py`, the klayout.db script that draws the comparator and trim DAC, and `plot.py`, which draws `doc/slicer_core_layout.png` |
 | logic/ | the trim search and its control, synthesisable SystemVerilog |
 | benches/ | ngspice decks, the trim bench's instrument (SystemVerilog, d_cosim) and the PRBS stimulus and bit check |
-| signoff/ | the sign-off configuration, the locked limits (a copy) and the open items |
+| signoff/ | the sign-off configurations (`slicer.toml` for the receiver, `slicer_core.toml` for the drawn block), the locked limits (a copy) and the open items |
+| review/ | the crossings' corners, for `make crossings` |
 | tests/ | tests of the measurement code and the instrument; planted faults in tests/faults |
-| docs/ | design notes and the design review |
-
-`make review` runs the design review's own benches (see docs/design-review.md).
+| doc/ | the design notes, the design review (`design_review.rst`) and the layout plot |
