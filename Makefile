@@ -22,9 +22,9 @@ GENERATED := circuits/trim_dac.sp benches/prbs7_800.inc benches/prbs7_1g25.inc
 
 include logic/logic.mk
 
-.PHONY: all test signoff check sim clean layout crossings mc review review-r1 review-r2 review-r3 review-r4 review-r5 review-cm
+.PHONY: all test signoff check sim clean layout extract crossings mc review review-r1 review-r2 review-r3 review-r4 review-r5 review-cm
 
-all: logic $(GENERATED) layout
+all: logic $(GENERATED) layout extract
 
 circuits/trim_dac.sp: circuits/trim_dac.py
 	$(PYTHON) circuits/trim_dac.py $@.tmp && mv $@.tmp $@
@@ -41,6 +41,11 @@ layout:
 	mkdir -p build/gds
 	PYTHONPYCACHEPREFIX=build/pycache $(KLAYOUT_PYTHON) layout/slicer_core.py build/gds/slicer_core.gds
 
+# slicer_core's extracted netlist with the trim DAC's fingers merged, for the receiver's benches
+extract: layout
+	$(SIGNOFF) extract signoff/slicer_core.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/slicer_core.spice build/extracted/slicer_core_merged.spice xdac_
+
 test: logic
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	bash tests/offset_probe/run.sh
@@ -53,22 +58,17 @@ check: test signoff
 sim: all
 	$(SIGNOFF) sim signoff/slicer.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT)) $(if $(JOBS),-j $(JOBS))
 
-# the crossings of the specification's ranges that the sign-off corners leave out, outside CI
-# (corners in review/crossings.toml as name:temp:vdd:vddh); then the power-up runs. Results in
-# build/crossings/<corner>/spec/table.md and build/crossings/powerup/
-CROSSINGS := ss_hot_low:105:1.08:3.0 ff_cold_high:-40:1.32:3.6 ff_hot_low:105:1.08:3.0 \
-	tt_wcs:27:1.2:3.3 tt_bcs:27:1.2:3.3 ss_bcs:-40:1.08:3.0 ff_wcs:105:1.32:3.6 sf:27:1.2:3.3 fs:27:1.2:3.3
+# the crossings of the specification's ranges that the sign-off corners leave out, outside CI,
+# corners in review/crossings.toml: prbs at 0.2 and 2.2 V, delay at both temperatures, cm and
+# loop over their rows' supply sweeps, two trim samples; then the power-up runs. Results in
+# build/crossings/<bench>/spec/table.md
+CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,tt_wcs,tt_bcs,ss_bcs,ff_wcs,sf,fs
 
 crossings: all
-	@set -e; for entry in $(CROSSINGS); do \
-	    set -- $$(echo $$entry | tr : ' '); \
-	    echo "== crossing $$1"; \
-	    $(SIGNOFF) sim review/crossings.toml prbs --corner $$1 --at vcm=0.2,2.2 $(if $(JOBS),-j $(JOBS)) \
-	        --out build/crossings/$$1/prbs; \
-	    $(SIGNOFF) sim review/crossings.toml delay cm loop --corner $$1 --at vcm=0.2,2.2 --at temp=$$2 \
-	        --at vdd=$$3 --at vddh=$$4 $(if $(JOBS),-j $(JOBS)) --out build/crossings/$$1/short; \
-	    $(SIGNOFF) sim review/crossings.toml trim --corner $$1 --samples 2 $(if $(JOBS),-j $(JOBS)) --out build/crossings/$$1/trim; \
-	done
+	$(SIGNOFF) sim review/crossings.toml prbs delay cm loop --corner $(CROSSINGS) --at vcm=0.2,2.2 \
+	    $(if $(JOBS),-j $(JOBS)) --out build/crossings/short
+	$(SIGNOFF) sim review/crossings.toml trim --corner $(CROSSINGS) --samples 2 \
+	    $(if $(JOBS),-j $(JOBS)) --out build/crossings/trim
 	$(SIGNOFF) sim review/crossings.toml powerup --corner slow_cold,fast_hot --at first=1,0 \
 	    $(if $(JOBS),-j $(JOBS)) --out build/crossings/powerup
 
