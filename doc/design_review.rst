@@ -22,24 +22,241 @@ named here are listed below the table.
      - Fix, or reason for none
      - Test or run
      - Result now
-@@ROWS@@
+   * - R1
+     - One current switch loses the idle tail at one end, so the load current steps with common mode and the CMC sinks run out of range (cut off at 2.2 V, ss, -40 C, VDDH 3.0; saturated at 0.2 V, ff, 105 C, VDDH 3.6).
+     - high
+     - Two complementary switches, each adding the idle tail to the other pair's tail through a mirror. The loads' common node is fed by an hv PMOS source from IBIAS beside a 4.1 kohm rppd, so the sinks only absorb what the source and resistor leave (see the design notes); they carry a standing 6 to 36 % of the load current instead of the plan's 30 to 50 %.
+     - rows latch_cm and cm_loop_pm at all their points (run S, first cut); ``make review-r1``: DC sweep of vcm 0.2 to 2.2 V at slow_cold (VDDH 3.0) and fast_hot (VDDH 3.6)
+     - review-r1: load current 337.6 to 337.9 uA at slow_cold and 464.6 to 464.7 uA at fast_hot over the whole sweep; sinks 21.5 to 58.8 uA and 131 to 167 uA, never cut off; latch CM 0.763 to 0.767 V. Run S: latch_cm 0.690 to 0.846 V (limit 0.6 to 0.9), cm_loop_pm 62.0 deg worst (limit 45) Run C: latch_cm 0.690 to 0.846 V; cm_loop_pm 62.9 deg worst (slow_cold, 0.2 V, VDDL 1.08 V, VDDH 3.6 V).
+   * - R2
+     - A trim unit copied from IBIAS does not follow the first stage's g_m; the search truncates; the range is short.
+     - high
+     - BTRIM from a replica of the first stage (input device at VREF on a copy of the tail); every unit always steered, with a twin cell; half-unit search offset (second review, case 1).
+     - ``make review-r2`` (dac_step at three corners); rows offset_trimmed at three corners (run S, first cut); tests/offset_probe/trim_search_tb.sv: the search against offsets from -20 to +20 steps and beyond the range
+     - Step (code -1 to 0) and mean step at the pins: 1.09 / 1.20 mV at slow_cold, 1.50 / 1.58 at tt, 1.67 / 2.18 at fast_hot; range +-18.6, +-24.4 and +-33.7 mV. The budget's 1.2 to 2.0 mV and +-24 mV are missed at slow_cold (range) and fast_hot (mean step); the replica follows the first stage but not the front end's gain, which falls 20 % from slow_cold to fast_hot. offset_trimmed: -0.58 to +1.78 mV over 24 samples (limit +-3) Run C: offset_trimmed -0.45 to +0.42 mV over 24 samples; search_half_step 0.35 to 0.66 of a step. The dac_step bench after the pair was doubled (schematic, before the latch and preamp changes): step 1.46 mV, mean 1.22 mV, range +-19.0 mV at slow_cold; 1.50, 1.45, +-22.4 mV at tt; 1.77, 2.00, +-31.1 mV at fast_hot. The budget's +-24 mV range is still missed at slow_cold and tt.
+   * - R3
+     - VREF = 0.625 VDDL starves the first stage at slow_cold and VDDL 1.08 V.
+     - high
+     - VREF = 0.25 VDDL + 20 uA x 23.4 kohm (rppd): the VDDL part falls at slow_cold while the resistor part rises with wcs.
+     - rows delay_20mv (temp -40 and 105 at every corner) and latch_cm (VDDL 1.08 V) in run S; ``make review-r3``: .op of the first stage at slow_cold
+     - review-r3: input-pair overdrive 0.389 V at VDDL 1.08 V and 0.444 V at 1.32 V (CLK held high, DC); latch CM 0.767 V at slow_cold and 1.08 V. delay_20mv worst 469 ps (limit 500) at ss, 105 C, 0.2 V Run C: delay_20mv 387.7 ps worst (slow_cold, 105 C, 0.2 V), extracted.
+   * - R4
+     - Terms that act at one end only (fold mirrors, sinks, a g_m bump at the crossover) push sigma of the 0.2-to-2.2 V shift to 3.6 to 3.9 mV.
+     - high
+     - As planned, and more: the kit draws a 3 nm length mismatch for every device whatever its area, and at L = 0.45 um the hv threshold's roll-off turned it into 2.4 mV of pair offset. The pairs are now 130/0.6 um (NMOS) and 560/0.8 um (PMOS). The g_m bump is not removed (below).
+     - rows offset_cm_shift at three corners, 8 samples each (run S, first cut); ``make review-r4``: gain over vcm at tt
+     - offset_cm_shift 0.07 to 6.38 mV over 24 samples (limit 10). review-r4: gain pins to latch 5.04 at 0.2 to 0.95 V, 6.97 at 1.2 V, 7.27 at 1.45 to 1.7 V, 6.46 at 2.2 V: a 44 % bump, not flat; the pairs run near gm/Id 9 to 12, not 15 Run C: offset_cm_shift 0.38 to 3.45 mV over 24 samples; see D3.
+   * - R5
+     - 1.6 mA from VDDH cannot give a gain of 4 and 1 GHz with the followers' output common mode.
+     - medium
+     - Preamp and bias within 2.2 mA; the load supply source takes the drop that the loads do not need (second review, case 2).
+     - row power_tt (run S, first cut); ``make review-r5``: gain and bandwidth at three corners and three common modes
+     - power_tt 5.41 to 7.46 mW (limit 12). review-r5: gain 3.81 to 7.41, -3 dB bandwidth 0.38 to 0.75 GHz: the budget's gain of 4 is missed at fast_hot and 0.2 V (3.81), and 0.8 GHz is missed everywhere. 800 Mb/s receives without error at every corner (prbs_800); the 1.25 Gb/s stretch row does not (below) Run C: power_tt 5.64 to 7.70 mW; prbs_1g25 (stretch) without error at every corner. Gain and bandwidth were not rerun with ``make review-r5`` after the preamp change; on a copy of fe_ac (schematic) the fold degeneration moved the lowest -3 dB bandwidth from 0.367 to 0.314 GHz, so the 0.8 GHz budget stays missed.
+   * - R6
+     - About 130 runs; a trim run as first planned was five prbs runs long.
+     - medium
+     - One transient a sample, offsets by bisection at three clocks a step, one settle a common mode (about 750 clocks); faults aimed at the short delay bench.
+     - the times of one trim and one prbs run at slow_cold; CI's duration, printed at its end
+     - With eight runs side by side on eight cores (run S in CI on commit 5f6eba8): one trim run at slow_cold 406 s, one prbs run at slow_cold 125 s. The whole CI run, tests and sign-off with the fault, took 28 min 51 s Run C: 29 min 33 s of wall time and 207 min 52 s of CPU (user and system of every child), over the 150 core-minute budget. The 24 trim runs on the extracted comparator are the bulk. Open.
+   * - 2.1
+     - The bit-by-bit search tests only the levels it can settle on, so it can end a whole step from the trip point (+0.4 step needs code 0, the search gives -1).
+     - high
+     - A search half step: while SRCH is high a half unit moves from FN to FP, so trial levels fall halfway between final codes.
+     - tests/offset_probe/trim_search_tb.sv (41 offsets from -20 to +20 steps, 331 fine offsets, the +-0.4 step cases); the project's row search_half_step (0.25 to 0.75 of a step at every corner, bench dac_step); offset_trimmed (run S, first cut)
+     - The Icarus test passes (code 0 found at +0.4 step). In transistors the half step is 0.67, 0.47 and 0.52 of a step at slow_cold, tt and fast_hot. One sample of 24 (slow_cold, sample 7) ended a code off, at +1.78 mV: at its last trial the decisions alternated 0101 (9 ones of 19), the trip point of that trial lying inside the comparator's hysteresis Run C: search_half_step 0.35 to 0.66 of a step; offset_trimmed -0.45 to +0.42 mV, so no sample of 24 ends a code off.
+   * - 2.2
+     - The loads must drop about 1.6 V, which with 2.2 mA leaves 2.5 kohm loads, a gain near 9 and no room for 0.8 GHz.
+     - high
+     - Handled differently from the suggested shared resistor alone: an hv PMOS source from IBIAS carries 640 uA into the loads' common node, a 4.1 kohm rppd beside it keeps the common mode resistive, and each load is 2.5 kohm. The gain at 1.2 V is about 7 and the DAC is scaled for it (replica mirror 17.8:1).
+     - ``make review-r5``; R1's sweep
+     - Bandwidth 0.38 to 0.75 GHz: still short of 0.8 GHz, and the 1.25 Gb/s stretch row misses (41 errors at slow_cold and 0.2 V). Open Run C: prbs_1g25 (stretch) without error at every corner and common mode on the extracted comparator; the bandwidth is as in R5.
+   * - D1
+     - The comparator's reset does not restore FN/FP and OUTP/OUTN, so each decision starts with a memory of the last one: with 1 um precharge devices and the layout's wire on FN/FP the falling decision after two rising ones at slow_cold, 105 C, 0.2 V was never made.
+     - high
+     - 3 um precharge devices, an FN-FP equaliser on CLK and precharge of the pair's drains d1/d2; the pair, tail and series switches twice as wide for the layout's 22 fF; the output latch three times the first cut.
+     - Before drawing: the delay bench with probes on FN/FP, on the schematic with the drawn layout's wire (22 fF on FN/FP, 6 fF on OUTP/OUTN), at every point of delay_20mv (run P). After drawing: delay_20mv on the extracted comparator (run C); prbs_1g25 (stretch, run C).
+     - Failing case, committed comparator of 418e803 with 17 fF on FN/FP and 10 fF on OUTP/OUTN (run F): FN 82.9 mV below VDDL and 65.3 mV below FP at the clock edge, DEC rose 1671 ps after the clock and never fell; the falling edge was missed at four of the six slow_cold points. Run P: FN and FP within 0.22 mV of VDDL and 0.10 mV of each other at every point, OUTP/OUTN within 0.43 mV of VSS, t_cq 362 ps worst (slow_cold, 105 C, 0.2 V) against the 400 ps asked before drawing. Run C: delay_20mv 387.7 ps worst (slow_cold, 105 C, 0.2 V), 169.2 ps best, extracted, against 362 ps on the schematic with estimates (run P); prbs_800 and prbs_1g25 without error at every corner and common mode.
+   * - D2
+     - The decision depends on history, so the trim search is biased.
+     - high
+     - D1's fix, and srbuf's inputs on equal inverters: with the pull-down gated straight from OUTN its Miller charge followed DEC, and weak decisions that left OUTP/OUTN between the rails were filled in from history.
+     - The hyst bench (a ramp of 0.02 mV a clock up and down over 1.6 mV at 1.2 V common mode; the band where a 0 lies above a 1) and the project row ``hysteresis`` (at most 0.2 mV) at every corner.
+     - Failing case (run F, slow_cold): 0.50 mV with 32 changes of decision where 2 are expected. With D1's reset alone, schematic: 0.18 mV at slow_cold and 0.10 mV at fast_hot, alternating there. Now, run C: hysteresis 0.023 mV worst (slow_cold), 0 at tt, extracted.
+   * - D3
+     - The common-mode shift has too little margin for a large population (rms 2.6 mV of 24 samples against a 2.5 mV sigma budget).
+     - medium
+     - Fold mirrors degenerated by 300 ohm rppd (VCAS raised 0.25 V to keep them saturated), the PMOS pair at L = 1 um and the NMOS pair at 0.8 um. The remaining shift is the pairs' length mismatch through the threshold's roll-off and the gain bump at 1.2 V.
+     - offset_cm_shift at three corners (run C); ``make review-cm`` (cm_shift_fe, .dc estimate, 40 samples a corner); ``make mc`` (trim bench, 40 samples at slow_cold, table below)
+     - cm_shift_fe, schematic, seeds 1 to 40: rms 2.18 to 1.70 mV at slow_cold, 1.86 to 1.43 at tt, 1.51 to 1.02 at fast_hot (worst sample 6.5 to 4.5 mV). Fold offset at the pins at 0.2 V 1.54 to 0.76 mV at slow_cold. Run C: offset_cm_shift 0.38 to 3.45 mV over 24 samples (seeds 1 to 8 at three corners), against 6.38 mV on the first cut. ``make mc``: below.
+   * - D4
+     - No crossing of the specification's ranges had been run.
+     - medium
+     - The crossings, each block's short benches once, recorded; power-up with either supply first.
+     - ``make crossings`` (tables below)
+     - See the crossings and power-up tables below, failures included.
+   * - D5
+     - Tests of the project's own measurements missed whole classes of fault (the PRBS check's latency, an inverted stimulus, ``fall=last`` in the loop measure, the trim flags, the offset probe's time-out; no tests of the DAC-step, delay and noise measures).
+     - medium
+     - A known-answer case for each, the worst in both orders, negative tests that also check that the deck ran. The loop measure itself was blind to a later crossing and now takes the smallest margin over every crossing.
+     - ``make test`` (tests/test_*.py and tests/offset_probe)
+     - 52 tests and the Icarus benches pass (make test on the last commit). Each mutation listed was applied by hand to a copy once and made its test fail (not kept as planted faults).
+   * - D6
+     - Small truths: the pending list, the docs and the main job's output.
+     - low
+     - The pending list says what exists (the trim search's Icarus bench) and holds no design budgets (their figures are in this table); the review table and notes are in doc/; ``benches/prbs.py check`` prints ``bits_right``; ``make sim`` takes ``JOBS``; make rules regenerate ``circuits/trim_dac.sp`` and the PRBS stimuli.
+     - reading the files; the main job's output
+     - Done. The README says that the main job runs three common modes and that one run at one corner is not a row's sign-off.
 
 Runs
 ----
 
-@@RUNS@@
+- Run C: ``bash .ci/run`` in a clean clone of de39adc with an empty HOME, on this machine (8
+  cores; ``make mc`` and ``make crossings`` ran beside it at a lower priority). Extracted. Its
+  own ``spec/table.md`` is the README's results table.
+- Run P: a copy of the delay bench with probes on FN, FP, OUTP and OUTN at the end of the reset
+  phase before the falling decision (kept outside the project), at the 18 points of delay_20mv,
+  on the schematic of the committed circuits with wire estimates from the drawn layout (22 fF on
+  FN/FP, 6 fF on OUTP/OUTN).
+- Run F: the same probe deck and the hyst bench as first written (ramp +-0.8 mV, the same slope)
+  on the comparator of 418e803 with 17 fF on FN/FP and 10 fF on OUTP/OUTN, slow_cold.
+- Run S: ``bash .ci/run`` on 5f6eba8, the first cut, before the changes of D1 to D6. Figures
+  marked "first cut" are from it or from the review targets run on that cut, and were not
+  rerun after the comparator and preamp changed.
 
 Mismatch run (``make mc``)
 --------------------------
 
-@@MC@@
+``make mc`` (the trim bench, slow_cold, mismatch seeds 1 to 40, slicer_core extracted) was started
+on commit de39adc with five runs side by side. It did not finish before this table was written:
+30 of the 40 samples had completed (seeds 1 to 30); the others are not
+recorded. From those 30:
+
+.. list-table:: make mc, completed samples
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit or budget
+   * - raw offset sigma (offset_raw_mv)
+     - 1.88 mV (range -2.14 to +5.08)
+     - stretch row: at most 8 mV
+   * - trimmed offset (offset_mv)
+     - -0.24 to +0.28 mV
+     - +-3 mV
+   * - common-mode shift (cm_shift_mv), rms and worst
+     - 1.76 mV rms, 4.49 mV worst (seed 21)
+     - 10 mV; sigma budget 2.5 mV
+   * - samples failing a row
+     - 0
+     - 0
 
 Crossings (``make crossings``)
 ------------------------------
 
-@@CROSSINGS@@
+``make crossings`` was started on commit de39adc (slicer_core extracted, the other blocks
+schematics), three runs side by side at a lower priority than CI and ``make mc``. prbs runs at
+0.2 and 2.2 V; delay at 0.2 and 2.2 V and at -40 and 105 C; cm and loop at 0.2 and 2.2 V over
+their rows' supply sweeps (VDDL 1.08 and 1.32 V, VDDH 3.0 and 3.6 V), which replace the
+crossing's own supplies there. The table holds every run that had finished when it was written;
+"not run" marks what had not. The trim sample at each crossing and the power-up reruns had not
+started. Limits: 0 errors, 500 ps, 0.6 to 0.9 V, 45 deg.
+
+.. list-table:: Crossings (worst of the runs, extracted slicer_core)
+   :header-rows: 1
+
+   * - Crossing
+     - prbs errors
+     - t_cq at 20 mV (ps)
+     - latch common mode (V)
+     - loop phase margin (deg)
+   * - ss_hot_low: ss, 105 C, 1.08/3.0 V, wcs
+     - 0 (2 runs)
+     - 387.7 (4 runs)
+     - 0.772 to 0.850 (8 runs)
+     - 71.3 (8 runs)
+   * - ff_cold_high: ff, -40 C, 1.32/3.6 V, bcs
+     - 0 (2 runs)
+     - 228.7 (4 runs)
+     - 0.685 to 0.762 (8 runs)
+     - 59.0 (8 runs)
+   * - ff_hot_low: ff, 105 C, 1.08/3.0 V, bcs
+     - 0 (2 runs)
+     - 284.1 (4 runs)
+     - 0.690 to 0.764 (8 runs)
+     - 66.7 (8 runs)
+   * - tt_wcs: tt, 27 C, 1.2/3.3 V, wcs
+     - 0 (2 runs)
+     - 281.5 (4 runs)
+     - 0.773 to 0.851 (8 runs)
+     - 65.4 (8 runs)
+   * - tt_bcs: tt, 27 C, 1.2/3.3 V, bcs
+     - 0 (2 runs)
+     - 301.9 (4 runs)
+     - 0.683 to 0.758 (8 runs)
+     - 64.0 (8 runs)
+   * - ss_bcs: ss, -40 C, 1.08/3.0 V, bcs
+     - 0 (2 runs)
+     - 415.2 (4 runs)
+     - 0.677 to 0.753 (8 runs)
+     - 61.6 (8 runs)
+   * - ff_wcs: ff, 105 C, 1.32/3.6 V, wcs
+     - 0 (2 runs)
+     - 214.0 (4 runs)
+     - 0.781 to 0.858 (8 runs)
+     - 68.4 (8 runs)
+   * - sf: sf, 27 C, 1.2/3.3 V
+     - 0 (2 runs)
+     - 282.7 (4 runs)
+     - 0.727 to 0.804 (8 runs)
+     - 64.4 (8 runs)
+   * - fs: fs, 27 C, 1.2/3.3 V
+     - 0 (2 runs)
+     - 295.1 (4 runs)
+     - 0.728 to 0.805 (8 runs)
+     - 64.4 (8 runs)
 
 Power-up
 --------
 
-@@POWERUP@@
+The powerup bench brings VDDH and VDDL up from 0 V in 50 ns each, 100 ns apart, with the clock
+(its swing following VDDL) and a 1100 pattern at +-50 mV and 1.2 V common mode running from the
+start, IBIAS rising with VDDH and the flop's reset released once both supplies are up. It then
+checks 32 decisions and the latch common mode, and records the highest voltage on the sg13_lv
+nodes that the VDDH domain drives (LSP, LSN, the fold mirrors' nodes, VREF, BLS, BTRIM).
+These four runs were made on the circuits before the last preamp and pa_bias edit (fold
+degeneration and VCAS), slicer_core extracted; they were not rerun after it.
+
+.. list-table:: Power-up
+   :header-rows: 1
+
+   * - Corner
+     - First supply
+     - Errors in 32 bits
+     - Latch common mode (V)
+     - Highest lv node (V)
+   * - slow_cold
+     - VDDH
+     - 0
+     - 0.860
+     - 1.028
+   * - slow_cold
+     - VDDL
+     - 0
+     - 0.862
+     - 1.308
+   * - fast_hot
+     - VDDH
+     - 0
+     - 0.764
+     - 1.314
+   * - fast_hot
+     - VDDL
+     - 0
+     - 0.768
+     - 1.575
+
+The bias and the common-mode loop start with no help from the bench in all four runs. With VDDL
+first at fast_hot, LSN reaches 1.575 V and LSP 1.563 V at about 186 ns, while VDDH ramps: 0.25 V
+above VDDL and over the 1.32 V limit of the lv supply, on the comparator's input gates. At
+slow_cold the same overshoot reaches 1.308 V against VDDL's 1.08 V. The cause is not found yet;
+it stays open in the pending list (powerup_lv_rating).

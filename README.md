@@ -27,36 +27,43 @@ IBIAS ------> pa_bias: mirrors, switch levels, VREF, common-mode OTA on (LSP+LSN
 
 ## Results
 
-Every figure below is from the schematic netlists with estimated wire loads (the comparator is
-not drawn yet), simulated by `signoff run signoff/slicer.toml` inside `bash .ci/run` on commit
-caa66ed (a clean clone, 30 min 20 s on 8 cores). The table is that run's own `spec/table.md`;
-"Where" is the corner and condition of the worst value, and each row's full list of values is
-in its `spec/values.csv`. The run ended SIGNOFF OPEN: every row that has a bench is met, and the
-rest are on the open list. The last row is the project's own, on the trim search's half step.
+The table is the own `spec/table.md` of `signoff run signoff/slicer.toml` inside `bash .ci/run`,
+run on commit de39adc in a clean clone with an empty HOME (29 min 33 s of wall time on 8 cores,
+207 min 52 s of CPU). slicer_core (the comparator and trim DAC) is its extracted netlist in every
+bench: Magic's extraction of the drawn layout, capacitance only, with the trim DAC's fingers
+merged (layout/merge_fingers.py). The other blocks are schematics with estimated wire loads.
+The table's status reads "on the schematic" all the same; the run's netlists folder shows
+slicer_core as the extracted netlist and the other blocks as schematics. "Where" is the corner and condition of
+the worst value; each row's values are in that run's `spec/values.csv`. The run ended SIGNOFF
+OPEN: every row that has a bench is met, and the model, the logic bench and the flow are on the
+open list. The last two rows are the project's own. `signoff run signoff/slicer_core.toml` in
+the same run ended SIGNOFF PASS: DRC clean in the kit's deck, LVS matched, 3480 um2, and t_cq
+of slicer_core alone at 20 mV 301.5 ps worst (slow_cold, 105 C; limit 500 ps) on Magic's own
+extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | bit errors, 127 PRBS7 bits at 800 Mb/s, +-50 mV at the pins, typical corner | at most 0 | 0 | bits | tt vcm=0.2 | 0 | 0 | met on the schematic |
 | bit errors, 127 PRBS7 bits at 800 Mb/s, +-50 mV at the pins, every corner, extracted comparator | at most 0 | 0 | bits | tt vcm=0.2 | 0 | 0 | met on the schematic |
-| input offset after the trim search, 1.2 V common mode, 8 mismatch samples per corner | at least -3, at most 3 | 1.7849 | mV | slow_cold sample 7 | -0.57934 | 1.7849 | met on the schematic |
-| offset shift after trim over 0.2 to 2.2 V common mode, same samples | at most 10 | 6.3822 | mV | slow_cold sample 7 | 0.069307 | 6.3822 | met on the schematic |
-| clock-to-output delay at 20 mV input, extracted comparator | at most 500 | 469.16 | ps | slow_cold temp=105 vcm=0.2 | 169.82 | 469.16 | met on the schematic |
-| front-end noise 1 kHz to 2 GHz, input-referred by midband gain, estimated from .noise | at most 1000 | 191.68 | uV | fast_hot vcm=0.2 | 82.46 | 191.68 | met on the schematic |
-| power from VDDH and VDDL at 800 Mb/s, typical corner | at most 12 | 7.4634 | mW | tt vcm=0.2 | 5.4132 | 7.4634 | met on the schematic |
-| latch input common mode at every supply and input common mode | at least 0.6, at most 0.9 | 0.84635 | V | slow_cold vcm=0.2 vdd=1.32 vddh=3.6 | 0.68987 | 0.84635 | met on the schematic |
-| phase margin of the common-mode feedback loop at every supply and input common mode | at least 45 | 62.008 | deg | slow_cold vcm=0.2 vdd=1.08 vddh=3.6 | 62.008 | 96.157 | met on the schematic |
+| input offset after the trim search, 1.2 V common mode, 8 mismatch samples per corner | at least -3, at most 3 | -0.45291 | mV | fast_hot sample 5 | -0.45291 | 0.42193 | met on the schematic |
+| offset shift after trim over 0.2 to 2.2 V common mode, same samples | at most 10 | 3.446 | mV | slow_cold sample 7 | 0.37963 | 3.446 | met on the schematic |
+| clock-to-output delay at 20 mV input, extracted comparator | at most 500 | 387.71 | ps | slow_cold temp=105 vcm=0.2 | 169.18 | 387.71 | met on the schematic |
+| front-end noise 1 kHz to 2 GHz, input-referred by midband gain, estimated from .noise | at most 1000 | 179.09 | uV | fast_hot vcm=0.2 | 87.843 | 179.09 | met on the schematic |
+| power from VDDH and VDDL at 800 Mb/s, typical corner | at most 12 | 7.6951 | mW | tt vcm=0.2 | 5.6441 | 7.6951 | met on the schematic |
+| latch input common mode at every supply and input common mode | at least 0.6, at most 0.9 | 0.84605 | V | slow_cold vcm=1.2 vdd=1.32 vddh=3.6 | 0.68995 | 0.84605 | met on the schematic |
+| phase margin of the common-mode feedback loop at every supply and input common mode | at least 45 | 62.867 | deg | slow_cold vcm=0.2 vdd=1.08 vddh=3.6 | 62.867 | 96.187 | met on the schematic |
 | model delay against transistors at 5, 20 and 100 mV overdrive | at most 20 |  | % |  |  |  | not measured |
 | failures of the self-checking bench of the trim search, Icarus | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
 | routing and DRC violations of the trim search's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | setup and hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| bit errors, 127 PRBS7 bits at 1.25 Gb/s, +-50 mV, every corner | at most 0 | 41 | bits | slow_cold vcm=0.2 | 0 | 41 | missed on the schematic (stretch) |
-| offset sigma before trim, 1.2 V common mode | at most 8 | 4.0944 | mV | fast_hot, sigma of 8 samples | 2.1519 | 4.0944 | met on the schematic (stretch) |
-| trim search half step at the pins, in steps, 1.2 V common mode | at least 0.25, at most 0.75 | 0.66664 | steps | slow_cold | 0.46664 | 0.66664 | met on the schematic |
+| bit errors, 127 PRBS7 bits at 1.25 Gb/s, +-50 mV, every corner | at most 0 | 0 | bits | tt vcm=0.2 | 0 | 0 | met on the schematic (stretch) |
+| offset sigma before trim, 1.2 V common mode | at most 8 | 4.1496 | mV | fast_hot, sigma of 8 samples | 1.6881 | 4.1496 | met on the schematic (stretch) |
+| trim search half step at the pins, in steps, 1.2 V common mode | at least 0.25, at most 0.75 | 0.66476 | steps | slow_cold | 0.34612 | 0.66476 | met on the schematic |
+| width of the band where the decision depends on history, slow ramp up and down, 1.2 V common mode | at most 0.2 | 0.023101 | mV | slow_cold | 0 | 0.023101 | met on the schematic |
 
-The 1.25 Gb/s row is a stretch row, printed and gating nothing: it misses at slow_cold (41
-errors at 0.2 and 1.2 V, 10 at 2.2 V) and holds at tt and fast_hot. Whether the front end's
-bandwidth or the latch's 400 ps evaluation phase at 1.25 GHz sets it has not been analysed yet.
+The CPU time is over the 150 core-minute budget of CI: the 24 trim runs on the extracted
+comparator take most of it. This is open.
 
 ## Getting started
 

@@ -191,6 +191,15 @@ later crossing passed (83.4 degrees reported where the worst was -33). The measu
 smallest margin over every crossing of |T| = 1, and tests/test_loop_gain.py has cases with the
 worst crossing first and last.
 
+**The extracted comparator made every bench three to four times slower.** Magic lists each
+finger as a device, 426 in slicer_core against 114 in the schematic, and a delay run took 20 s
+instead of 9. layout/merge_fingers.py merges the fingers of the trim DAC's devices into one
+device each (198 devices; the capacitors stay as extracted): 387.7 ps against Magic's 389.3 ps
+in the delay bench at slow_cold, 105 C, 0.2 V. Merging every device gave 361 ps and merging the
+comparator's fingers alone 370 ps, so those stay apart; why the comparator's merged fingers
+simulate faster was not found. Even so the CI run took 208 minutes of CPU against a budget of
+150.
+
 **Icarus.** It rejects unpacked array parameters (the instrument's common-mode steps are a
 function instead), and its $isunknown is wrong on a concatenation (use a reduction XOR
 compared with x).
