@@ -126,10 +126,8 @@ Runs
 Mismatch run (``make mc``)
 --------------------------
 
-``make mc`` (the trim bench, slow_cold, mismatch seeds 1 to 40, slicer_core extracted) was started
-on commit de39adc with five runs side by side. It did not finish before this table was written:
-30 of the 40 samples had completed (seeds 1 to 30); the others are not
-recorded. From those 30:
+``make mc`` (the trim bench, slow_cold, mismatch seeds 1 to 40, slicer_core extracted) was run
+on commit de39adc with five runs side by side; all 40 samples completed:
 
 .. list-table:: make mc, completed samples
    :header-rows: 1
@@ -138,13 +136,13 @@ recorded. From those 30:
      - Result
      - Limit or budget
    * - raw offset sigma (offset_raw_mv)
-     - 1.88 mV (range -2.14 to +5.08)
+     - 1.73 mV (range -2.14 to +5.08)
      - stretch row: at most 8 mV
    * - trimmed offset (offset_mv)
      - -0.24 to +0.28 mV
      - +-3 mV
    * - common-mode shift (cm_shift_mv), rms and worst
-     - 1.76 mV rms, 4.49 mV worst (seed 21)
+     - 1.71 mV rms, 4.49 mV worst (seed 21)
      - 10 mV; sigma budget 2.5 mV
    * - samples failing a row
      - 0
