@@ -16,7 +16,7 @@ xpre2 FP CLK VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=3
 xeq FN CLK FP VDDL sg13_lv_pmos w=1u l=0.13u ng=1          $ FN-FP equaliser
 * d1/d2 precharged too: else they charge from FN/FP through the series switches all through
 * reset (2 mV low at the edge), and keep the last decision as 15 mV between them
-xpd1 d1 CLK VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+xpd1 d1 CLK VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1      $ small: d1 holds a few fF, and its drain adds to no FN load
 xpd2 d2 CLK VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
 * control pair: faster falling node pulls the other back up
 xctl1 FN FP VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1       $ as the precharge: regenerates, little kickback

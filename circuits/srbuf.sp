@@ -6,12 +6,12 @@
 * band at fast_hot, decisions alternating
 xsn SETB OUTP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2       $ fast fall: sets DEC early
 xsp SETB OUTP VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1     $ slow rise, in the reset phase
-xrn RSTB OUTN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+xrn RSTB OUTN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2       $ the same as xsn/xsp: equal loads on OUTP and OUTN
 xrp RSTB OUTN VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 * set: pull-up
 xpu DEC SETB VDDL VDDL sg13_lv_pmos w=4u l=0.13u ng=4      $ drives the flop's D and 10 fF outside
 * reset: one more inverter to the pull-down
-xcn RST RSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcn RST RSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1      $ weak: RST only has to fall within the reset phase
 xcp RST RSTB VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=3      $ fast rise: the extra stage costs 30 ps
 xpd DEC RST VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2        $ about the pull-up's strength
 * keeper: holds DEC while both are low in reset
