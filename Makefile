@@ -8,6 +8,9 @@
 #   make layout           build/gds/slicer_core.gds from layout/slicer_core.py (the kit's PCells)
 #   make crossings        the corners' crossings and the power-up runs, outside CI [JOBS=4]
 #   make mc               the trim bench on 40 mismatch samples at slow_cold, outside CI [JOBS=2]
+#   make model-replay     the model bench at the three corners, then the trim search replayed on
+#                         100,000 parts a corner, outside CI [REPLAY_RUN=folder of an earlier run]
+#   make model-params     the model bench at tt, then benches/logic/comparator_params.svh from it
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -22,7 +25,7 @@ GENERATED := circuits/trim_dac.sp benches/prbs7_800.inc benches/prbs7_1g25.inc
 
 include logic/logic.mk
 
-.PHONY: all test signoff check sim clean layout extract crossings mc review review-r1 review-r2 review-r3 review-r4 review-r5 review-cm
+.PHONY: all test signoff check sim clean layout extract crossings mc model-replay model-params review review-r1 review-r2 review-r3 review-r4 review-r5 review-cm
 
 all: logic $(GENERATED) layout extract
 
@@ -60,7 +63,8 @@ sim: all
 
 # the crossings of the specification's ranges that the sign-off corners leave out, outside CI,
 # corners in review/crossings.toml: prbs at 0.2 and 2.2 V, delay at both temperatures, cm and
-# loop over their rows' supply sweeps, two trim samples; then the power-up runs. Results in
+# loop over their rows' supply sweeps, two trim samples; then the power-up runs (both orders, 50 ns
+# and 1 us ramps). Results in
 # build/crossings/<bench>/spec/table.md
 CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,tt_wcs,tt_bcs,ss_bcs,ff_wcs,sf,fs
 
@@ -69,13 +73,28 @@ crossings: all
 	    $(if $(JOBS),-j $(JOBS)) --out build/crossings/short
 	$(SIGNOFF) sim review/crossings.toml trim --corner $(CROSSINGS) --samples 2 \
 	    $(if $(JOBS),-j $(JOBS)) --out build/crossings/trim
-	$(SIGNOFF) sim review/crossings.toml powerup --corner slow_cold,fast_hot --at first=1,0 \
+	$(SIGNOFF) sim review/crossings.toml powerup --corner slow_cold,fast_hot,ff_cold_high \
+	    --at first=1,0 --at tramp=50n,1u \
 	    $(if $(JOBS),-j $(JOBS)) --out build/crossings/powerup
 
 # offset_cm_shift on 40 samples (seeds 1 to 40) at slow_cold, outside CI: the rows that run the
 # trim bench, in build/mc/spec/table.md; each sample's figures in build/mc/spec/values.csv
 mc: all
 	$(SIGNOFF) sim signoff/slicer.toml trim --corner slow_cold --samples 40 $(if $(JOBS),-j $(JOBS)) --out build/mc
+
+# the trim search replayed on 100,000 parts a corner, outside CI: the model bench at the three
+# corners into build/model-replay (or the fits of REPLAY_RUN, an earlier signoff sim run of it)
+MODEL_CONFIG ?= signoff/slicer.toml
+REPLAY_RUN ?=
+
+model-replay:
+	$(if $(REPLAY_RUN),,$(MAKE) all && $(SIGNOFF) sim $(MODEL_CONFIG) model --corner tt,slow_cold,fast_hot -j 2 --out build/model-replay)
+	$(PYTHON) model/replay.py $(or $(REPLAY_RUN),build/model-replay) 100000
+
+# the logic bench's comparator parameters from the model bench at tt (its fit in build/model-params)
+model-params: all
+	$(SIGNOFF) sim $(MODEL_CONFIG) model --corner tt --out build/model-params
+	$(PYTHON) model/akara_slicer.py params build/model-params/spec/model/tt/model_fit.json benches/logic/comparator_params.svh
 
 # the design review's own runs: thin wrappers of signoff sim, results in build/signoff/slicer.sim.*
 review: review-r1 review-r2 review-r3 review-r4 review-r5 review-cm

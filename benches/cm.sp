@@ -32,11 +32,13 @@ xdut padp padn vct ibias clk t0 t1 t2 t3 t4 srch rst_n dec dout vddh vddl 0 akar
 cdec dec 0 10f
 cdout dout 0 10f
 
-* mean over the last 10 periods, after 30 periods of kickback settling
-.options method=gear reltol=1e-4
+* mean over the last 4 periods, after 20 periods (four time constants of the common-mode loop)
+* of kickback settling; reltol 1e-3 and these counts moved the figure by 0.02 mV at most
+* (slow_cold and fast_hot, 0.2 and 2.2 V, VDDL 1.08 V, VDDH 3.6 V)
+.options method=gear reltol=1e-3
 * steps of at most 10 ps: 0.01 mV from 5 ps at slow_cold, in two thirds of the time
-.tran 5p {2n+40*tbit} 0 10p
-.meas tran vcm_latch_v avg par('(v(xdut.lsp)+v(xdut.lsn))/2') from={2n+30*tbit} to={2n+40*tbit}
+.tran 5p {2n+24*tbit} 0 10p
+.meas tran vcm_latch_v avg par('(v(xdut.lsp)+v(xdut.lsn))/2') from={2n+20*tbit} to={2n+24*tbit}
 
 .save v(xdut.lsp) v(xdut.lsn)
 .end

@@ -28,6 +28,7 @@ cdec dec 0 10f
 cdout dout 0 10f
 
 .options method=gear reltol=1e-4
+* the run stops once phase 5 is out, near 0.22 us, and at 380 ns at most
 .tran 10p 380n
 
 .control
@@ -35,6 +36,7 @@ cdout dout 0 10f
 * the default, and the digital events still set breakpoints
 set xtrtol=7
 save v(vddl) v(padp) v(padn) v(phase) v(sat) v(invalid)
+stop when v(phase) > 4.9
 run
 let pins = v(padp) - v(padn)
 let flags = v(sat) + v(invalid)

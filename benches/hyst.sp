@@ -3,7 +3,7 @@
 .include ../circuits/akara_slicer.sp
 .param vdd=1.2 vddh=3.3 vcm=1.2
 .param tbit=1.25n tstart=5n tfront=470p
-.param vlow=-0.4m vhigh=1.2m nramp=80
+.param vlow=-0.4m vhigh=1.2m nramp=40
 
 * supplies and bias
 vvddh vddh 0 {vddh}
@@ -11,7 +11,8 @@ vvddl vddl 0 {vdd}
 ibias vddh ibias 20u
 
 * ramp: 4 clocks at vlow, nramp clocks up to vhigh, 4 clocks there, nramp clocks down
-* (0.02 mV a clock); the sources are twice the pin level, since the termination halves it
+* (0.04 mV a clock, a fifth of the limit); the sources are twice the pin level, since the
+* termination halves it
 vramp ramp 0 pwl(0 {vlow} {tstart+4*tbit} {vlow} {tstart+(4+nramp)*tbit} {vhigh}
 + {tstart+(8+nramp)*tbit} {vhigh} {tstart+(8+2*nramp)*tbit} {vlow})
 bsrcp srcp 0 v = {vcm} + v(ramp)

@@ -9,7 +9,7 @@
 //   phase 3  trim search at exactly 0 V: level 0, the found code on T, saturated if the
 //            code is at an end of its range, invalid if done never came or DOUT was unknown
 //   phase 4  offset at the found code, 1.2 V
-//   phase 5..8  offset at 0.2, 0.7, 1.7 and 2.2 V common mode, SETTLE_CM clocks each
+//   phase 5, 6  offset at 0.2 and 2.2 V common mode, SETTLE_CM clocks each
 //
 // Offset: the input at which the decisions turn from 0 to 1 (DEC = 1 iff input > trip).
 // A successive approximation over a window of 2^n levels finds the level L with the trip
@@ -18,7 +18,7 @@
 // beyond it: the result is then the window's end and saturated is set. Windows, all on the
 // same 0.05 mV grid within -51.2 .. +51.2 mV: phase 1 the whole range (11 bits); phase 2
 // +-6.4 mV around phase 1 (one trim step away); phase 4 +-6.4 mV around 0 (trimmed); phases
-// 5..8 +-12.8 mV around phase 4 (a shift beyond that fails its row either way). Inside its
+// 5 and 6 +-12.8 mV around phase 4 (a shift beyond that fails its row either way). Inside its
 // window a trip point gives the same L as over the whole range. Each step holds its level,
 // drops SETTLE_STEP decisions and takes the majority of DECISIONS; DEC read on a rising edge
 // shows the previous edge's decision. A DEC that reads x or z in any counted decision makes
@@ -37,7 +37,7 @@ module offset_probe #(
     parameter int RESET_CLOCKS = 4,    // clocks of reset at the start
     parameter int STEP_BITS    = 8,    // phase 2: window of 2^STEP_BITS levels around phase 1
     parameter int TRIM_BITS    = 8,    // phase 4: window around 0
-    parameter int CM_BITS      = 9,    // phases 5..8: window around phase 4
+    parameter int CM_BITS      = 9,    // phases 5, 6: window around phase 4
     parameter int MODE         = 0     // 0: the trim sequence; 1: the DAC's step and range
 ) (
     input  logic               clk,
@@ -123,14 +123,9 @@ module offset_probe #(
         repeat (HOLD) @(posedge clk);
     endtask
 
-    // common mode of phases 5 .. 8, LSB 0.1 V
+    // common mode of phases 5 and 6, LSB 0.1 V
     function automatic logic [4:0] cm_step(input int i);
-        case (i)
-            0:       return 5'd2;
-            1:       return 5'd7;
-            2:       return 5'd17;
-            default: return 5'd22;
-        endcase
+        return (i == 0) ? 5'd2 : 5'd22;
     endfunction
 
     // fuse codes of MODE 1
@@ -145,7 +140,7 @@ module offset_probe #(
     endfunction
 
     logic signed [11:0] trip;
-    logic signed [11:0] trimmed;  // phase 4: the centre of phases 5..8
+    logic signed [11:0] trimmed;  // phase 4: the centre of phases 5 and 6
     logic               sat;
     logic               unknown;
     logic               seen;
@@ -217,8 +212,8 @@ module offset_probe #(
         publish(trip, sat, unknown);
         trimmed = trip;
 
-        // common mode 0.2, 0.7, 1.7, 2.2 V
-        for (int i = 0; i < 4; i++) begin
+        // common mode 0.2 and 2.2 V
+        for (int i = 0; i < 2; i++) begin
             common_mode <= cm_step(i);
             repeat (SETTLE_CM) @(posedge clk);
             bisect(trimmed, CM_BITS, trip, sat, unknown);

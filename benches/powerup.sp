@@ -1,4 +1,5 @@
-* powerup: VDDH and VDDL from 0 V, one after the other, clock and data running throughout
+* powerup: VDDH and VDDL from 0 V, one after the other, clock and data running throughout;
+* tramp is each supply's ramp time (the datasheet asks for 1 us or more with VDDL first)
 
 .include ../circuits/akara_slicer.sp
 .param vdd=1.2 vddh=3.3 vcm=1.2 vid=50m
@@ -6,7 +7,7 @@
 .param tbit=1.25n tfront=470p tramp=50n tgap=100n
 .param thigh={first > 0.5 ? 10n : 10n+tramp+tgap}
 .param tlow={first > 0.5 ? 10n+tramp+tgap : 10n}
-.param tcheck=360n nbits=32
+.param tcheck={10n+2*tramp+tgap+150n} nbits=32
 
 * supplies, each ramped once; first = 1 brings VDDH up first, first = 0 VDDL
 vvddh vddh 0 pwl(0 0 {thigh} 0 {thigh+tramp} {vddh})
@@ -54,7 +55,9 @@ save v(vddh) v(vddl) v(dec) v(xdut.lsp) v(xdut.lsn) v(xdut.xpre.fa) v(xdut.xpre.
 + v(xdut.xpre.fc1) v(xdut.xpre.fc2) v(xdut.xbias.vref) v(xdut.bls) v(xdut.btrim)
 tran 10p $&tstop
 
-* sg13_lv nodes that the VDDH domain drives: none may pass the VDDL limit of 1.32 V
+* sg13_lv nodes that the VDDH domain drives: their highest voltage to ground bounds every
+* terminal pair of the lv devices on them (the kit rates VGS, VGD, VGB, VDS, VDB and VSB of
+* sg13_lv at 1.6 V at most); the supply's own limit is 1.32 V
 let lv_max_v = 0
 foreach node xdut.lsp xdut.lsn xdut.xpre.fa xdut.xpre.fb xdut.xpre.fc1 xdut.xpre.fc2 xdut.xbias.vref xdut.bls xdut.btrim
   let peak = vecmax(v($node))

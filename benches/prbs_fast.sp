@@ -34,7 +34,9 @@ xdut padp padn vct ibias clk t0 t1 t2 t3 t4 srch rst_n dec dout vddh vddl 0 akar
 cdec dec 0 10f
 cdout dout 0 10f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
+* reltol 1e-3 takes about half the time of 1e-4; slow_cold at 0.2 V gave the same bits and
+* 6.40 against 6.40 mW
 .csparam tstop={tstop}
 .csparam tfrom={tstart+8*tbit}
 .csparam tto={tstart+(nbits-4)*tbit}

@@ -30,17 +30,18 @@ xdut padp padn vct ibias clk t0 t1 t2 t3 t4 srch rst_n dec dout vddh vddl 0 akar
 cdec dec 0 10f
 cdout dout 0 10f
 
-.options method=gear reltol=1e-4
-* steps of at most 25 ps: the figures agree with 10 ps to a tenth of the 0.05 mV grid (50 ps
-* moved some by two); the run stops once phase 8 is out, near 0.51 us, and at 960 ns at most
-.tran 10p 960n 0 25p
+.options method=gear reltol=1e-3
+* reltol 1e-3 takes 40 % less time than 1e-4 and moves the offsets by at most two steps of the
+* 0.05 mV grid, as much as a tenfold tighter abstol does (two samples at slow_cold and at fast_hot, one at tt);
+* the run stops once phase 6 is out, near 0.41 us, and at 800 ns at most
+.tran 10p 800n 0 25p
 
 .control
 * the bridges would cut trtol to 1, and the run to a seventh of its pace; the analog parts keep
 * the default, and the digital events still set breakpoints
 set xtrtol=7
 save v(vddl) v(padp) v(padn) v(phase) v(sat) v(invalid) v(t0) v(t1) v(t2) v(t3) v(t4) v(clk) v(dec) v(dout) v(vlevel) v(vcmsel) v(srch)
-stop when v(phase) > 7.9
+stop when v(phase) > 5.9
 run
 .include trim_figures.inc
 .endc

@@ -32,7 +32,7 @@ named here are listed below the table.
      - A trim unit copied from IBIAS does not follow the first stage's g_m; the search truncates; the range is short.
      - high
      - BTRIM from a replica of the first stage (input device at VREF on a copy of the tail); every unit always steered, with a twin cell; half-unit search offset (second review, case 1).
-     - ``make review-r2`` (dac_step at three corners); rows offset_trimmed at three corners (run S, first cut); tests/offset_probe/trim_search_tb.sv: the search against offsets from -20 to +20 steps and beyond the range
+     - ``make review-r2`` (dac_step at three corners); rows offset_trimmed at three corners (run S, first cut); benches/logic/logic_tb.sv (the logic bench, row logic_bench): the search against offsets over the whole range and beyond it
      - Step (code -1 to 0) and mean step at the pins: 1.09 / 1.20 mV at slow_cold, 1.50 / 1.58 at tt, 1.67 / 2.18 at fast_hot; range +-18.6, +-24.4 and +-33.7 mV. The budget's 1.2 to 2.0 mV and +-24 mV are missed at slow_cold (range) and fast_hot (mean step); the replica follows the first stage but not the front end's gain, which falls 20 % from slow_cold to fast_hot. offset_trimmed: -0.58 to +1.78 mV over 24 samples (limit +-3) Run C: offset_trimmed -0.45 to +0.42 mV over 24 samples; search_half_step 0.35 to 0.66 of a step. The dac_step bench after the pair was doubled (schematic, before the latch and preamp changes): step 1.46 mV, mean 1.22 mV, range +-19.0 mV at slow_cold; 1.50, 1.45, +-22.4 mV at tt; 1.77, 2.00, +-31.1 mV at fast_hot. The budget's +-24 mV range is still missed at slow_cold and tt.
    * - R3
      - VREF = 0.625 VDDL starves the first stage at slow_cold and VDDL 1.08 V.
@@ -62,7 +62,7 @@ named here are listed below the table.
      - The bit-by-bit search tests only the levels it can settle on, so it can end a whole step from the trip point (+0.4 step needs code 0, the search gives -1).
      - high
      - A search half step: while SRCH is high a half unit moves from FN to FP, so trial levels fall halfway between final codes.
-     - tests/offset_probe/trim_search_tb.sv (41 offsets from -20 to +20 steps, 331 fine offsets, the +-0.4 step cases); the project's row search_half_step (0.25 to 0.75 of a step at every corner, bench dac_step); offset_trimmed (run S, first cut)
+     - benches/logic/logic_tb.sv (offsets across the range and beyond, each code's edge, the +-0.4 step cases; row logic_bench); the project's row search_half_step (0.25 to 0.75 of a step at every corner, bench dac_step); offset_trimmed (run S, first cut)
      - The Icarus test passes (code 0 found at +0.4 step). In transistors the half step is 0.67, 0.47 and 0.52 of a step at slow_cold, tt and fast_hot. One sample of 24 (slow_cold, sample 7) ended a code off, at +1.78 mV: at its last trial the decisions alternated 0101 (9 ones of 19), the trip point of that trial lying inside the comparator's hysteresis Run C: search_half_step 0.35 to 0.66 of a step; offset_trimmed -0.45 to +0.42 mV, so no sample of 24 ends a code off.
    * - 2.2
      - The loads must drop about 1.6 V, which with 2.2 mA leaves 2.5 kohm loads, a gain near 9 and no room for 0.8 GHz.
@@ -106,6 +106,30 @@ named here are listed below the table.
      - The pending list says what exists (the trim search's Icarus bench) and holds no design budgets (their figures are in this table); the review table and notes are in doc/; ``benches/prbs.py check`` prints ``bits_right``; ``make sim`` takes ``JOBS``; make rules regenerate ``circuits/trim_dac.sp`` and the PRBS stimuli.
      - reading the files; the main job's output
      - Done. The README says that the main job runs three common modes and that one run at one corner is not a row's sign-off.
+   * - E1
+     - Power-up with VDDL first and a 50 ns VDDH ramp: the pa_bias gates lag the ramp (20 uA cannot slew about 1 pF at 72 mV/ns), so the lshift sinks stay off while the followers' gates pass VDDL; the comparator's kickback at each reset edge then lifts LSP/LSN 0.25 to 0.3 V above VDDL, held only by the followers' weak reverse conduction.
+     - high
+     - A supply condition in the datasheet (VDDH first, or a VDDL-first VDDH ramp of 1 us or more, over which the bias tracks); the bench ramps in 50 ns or 1 us (parameter tramp). No circuit change.
+     - the powerup bench (``make crossings``, last step), four corners by two orders by two ramps
+     - @@E1@@
+   * - E2
+     - The trim step does not follow the front end over corners: code -1 to 0 gives 0.31 mV at slow_cold, 1.30 mV at tt and 1.72 mV at fast_hot at the pins (mean step 0.37, 0.85, 1.23 mV; range +-5.7, +-13.2, +-19.0 mV), so a code found at one corner does not hold at another. A part trimmed at tt with code +5 would be off by 5 x (0.85 - 0.37) = 2.4 mV at slow_cold from the mean steps alone.
+     - high
+     - None yet. The rows trim at each corner, as the specification's offset row does, and hold. The likely cause is the DAC's PMOS steering switches, whose drive falls with FN/FP during integration and with the PMOS threshold at -40 C; NMOS steering, or a replica that follows the front end's gain, is the next step.
+     - dac_step at three corners (run C); the model's DAC readings (model bench); pending item trim_tracking
+     - Open.
+   * - E3
+     - fuse_valid rising during a search: the search runs on, counts decisions made at the fused code, and writes a result that did not come from trimming to code_out with done.
+     - low
+     - None yet; fuse_valid is a static fuse bit in the product. The logic bench checks the DAC side of the case only.
+     - the logic bench (row logic_bench); pending item logic_fuse_mid_search
+     - Open.
+   * - E4
+     - The model's raw offset spread is the front end's DC offset over 12 mismatch seeds (1.39, 1.13, 1.64 mV), narrower than the trim bench's transistor figure (2.09, 1.69, 4.15 mV over 8 samples), so the model's trim yield and range in sigmas read optimistic.
+     - medium
+     - Said in the rows' descriptions and the datasheet. Reading the comparator's offset on each seed would cost 100 to 190 s of CPU a corner.
+     - the model bench; pending item model_raw_spread
+     - Open. With the trim bench's sigma the range at slow_cold is 3.4 sigma.
 
 Runs
 ----
@@ -155,9 +179,10 @@ Crossings (``make crossings``)
 schematics), three runs side by side at a lower priority than CI and ``make mc``. prbs runs at
 0.2 and 2.2 V; delay at 0.2 and 2.2 V and at -40 and 105 C; cm and loop at 0.2 and 2.2 V over
 their rows' supply sweeps (VDDL 1.08 and 1.32 V, VDDH 3.0 and 3.6 V), which replace the
-crossing's own supplies there. The table holds every run that had finished when it was written;
-"not run" marks what had not. The trim sample at each crossing and the power-up reruns had not
-started. Limits: 0 errors, 500 ps, 0.6 to 0.9 V, 45 deg.
+crossing's own supplies there. The trim bench ran later, with two mismatch samples at each
+crossing (the second step of ``make crossings``, with the trim bench as changed for CI's CPU time in
+the design notes: reltol 1e-3, common modes 0.2, 1.2 and 2.2 V; the circuits of de39adc). All 18 trim
+runs met their rows. Limits: 0 errors, 500 ps, 0.6 to 0.9 V, 45 deg, +-3 mV, 10 mV.
 
 .. list-table:: Crossings (worst of the runs, extracted slicer_core)
    :header-rows: 1
@@ -167,51 +192,71 @@ started. Limits: 0 errors, 500 ps, 0.6 to 0.9 V, 45 deg.
      - t_cq at 20 mV (ps)
      - latch common mode (V)
      - loop phase margin (deg)
+     - trimmed offset, samples 1 and 2 (mV)
+     - common-mode shift, samples 1 and 2 (mV)
    * - ss_hot_low: ss, 105 C, 1.08/3.0 V, wcs
      - 0 (2 runs)
      - 387.7 (4 runs)
      - 0.772 to 0.850 (8 runs)
      - 71.3 (8 runs)
+     - -0.19, -0.02
+     - 0.42, 2.10
    * - ff_cold_high: ff, -40 C, 1.32/3.6 V, bcs
      - 0 (2 runs)
      - 228.7 (4 runs)
      - 0.685 to 0.762 (8 runs)
      - 59.0 (8 runs)
+     - +0.17, -0.18
+     - 0.61, 1.44
    * - ff_hot_low: ff, 105 C, 1.08/3.0 V, bcs
      - 0 (2 runs)
      - 284.1 (4 runs)
      - 0.690 to 0.764 (8 runs)
      - 66.7 (8 runs)
+     - +0.21, -0.51
+     - 0.57, 2.15
    * - tt_wcs: tt, 27 C, 1.2/3.3 V, wcs
      - 0 (2 runs)
      - 281.5 (4 runs)
      - 0.773 to 0.851 (8 runs)
      - 65.4 (8 runs)
+     - +0.49, -0.35
+     - 0.47, 2.04
    * - tt_bcs: tt, 27 C, 1.2/3.3 V, bcs
      - 0 (2 runs)
      - 301.9 (4 runs)
      - 0.683 to 0.758 (8 runs)
      - 64.0 (8 runs)
+     - -0.03, +0.21
+     - 0.62, 1.77
    * - ss_bcs: ss, -40 C, 1.08/3.0 V, bcs
      - 0 (2 runs)
      - 415.2 (4 runs)
      - 0.677 to 0.753 (8 runs)
      - 61.6 (8 runs)
+     - +0.16, +0.03
+     - 0.34, 2.36
    * - ff_wcs: ff, 105 C, 1.32/3.6 V, wcs
      - 0 (2 runs)
      - 214.0 (4 runs)
      - 0.781 to 0.858 (8 runs)
      - 68.4 (8 runs)
+     - -0.34, +0.02
+     - 0.67, 1.20
    * - sf: sf, 27 C, 1.2/3.3 V
      - 0 (2 runs)
      - 282.7 (4 runs)
      - 0.727 to 0.804 (8 runs)
      - 64.4 (8 runs)
+     - +0.17, +0.47
+     - 0.55, 1.61
    * - fs: fs, 27 C, 1.2/3.3 V
      - 0 (2 runs)
      - 295.1 (4 runs)
      - 0.728 to 0.805 (8 runs)
      - 64.4 (8 runs)
+     - +0.47, +0.42
+     - 0.40, 1.91
 
 Power-up
 --------

@@ -1,7 +1,7 @@
 # Trim logic, trim bench top and their tests: Icarus builds, run from the project root.
 # Included by the top Makefile; also runs alone: make -f logic/logic.mk logic
 #   logic               every .vvp below
-#   test-offset-probe   the instrument's test and the trim search's test
+#   test-offset-probe   the instrument's test (the trim search's bench: benches/logic/run.sh)
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
@@ -10,10 +10,8 @@ IVFLAGS  ?= -g2012 -Wall
 LOGIC_RTL   := logic/trim_search.sv logic/slicer_ctrl.sv
 BENCH_TOP   := benches/offset_probe.sv benches/trim_top.sv
 PROBE_TESTS := tests/offset_probe/comparator_model.sv tests/offset_probe/offset_probe_tb.sv
-SEARCH_TEST := tests/offset_probe/trim_search_tb.sv
 
 LOGIC_VVP := build/logic/slicer_ctrl.vvp \
-             build/logic/trim_search_test.vvp \
              build/bench/trim_top.vvp \
              build/bench/dac_top.vvp \
              build/bench/offset_probe_test.vvp
@@ -26,10 +24,6 @@ logic: $(LOGIC_VVP)
 build/logic/slicer_ctrl.vvp: $(LOGIC_RTL) logic/logic.mk
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s slicer_ctrl -o $@ $(LOGIC_RTL)
-
-build/logic/trim_search_test.vvp: logic/trim_search.sv $(SEARCH_TEST) logic/logic.mk
-	@mkdir -p $(@D)
-	$(IVERILOG) $(IVFLAGS) -s trim_search_tb -o $@ logic/trim_search.sv $(SEARCH_TEST)
 
 # run by ngspice's d_cosim: trim_top must be the only root
 build/bench/trim_top.vvp: $(LOGIC_RTL) $(BENCH_TOP) logic/logic.mk
@@ -45,6 +39,5 @@ build/bench/offset_probe_test.vvp: $(LOGIC_RTL) $(BENCH_TOP) $(PROBE_TESTS) logi
 	$(IVERILOG) $(IVFLAGS) -s offset_probe_tb -o $@ $(LOGIC_RTL) $(BENCH_TOP) $(PROBE_TESTS)
 
 # vvp exits 1 on a failed check ($fatal)
-test-offset-probe: build/bench/offset_probe_test.vvp build/logic/trim_search_test.vvp
+test-offset-probe: build/bench/offset_probe_test.vvp
 	$(VVP) -n build/bench/offset_probe_test.vvp
-	$(VVP) -n build/logic/trim_search_test.vvp

@@ -22,6 +22,8 @@ module slicer_ctrl #(
     logic       core_rst_n;
     logic [1:0] start_sync;     // trim_start resynchronised
     logic       search_start;
+    logic       start_rising;   // search_start rises on this edge unless fuse_valid is high
+    logic       search_restart;
     logic [4:0] search_code;
     logic       search_run;
 
@@ -37,12 +39,20 @@ module slicer_ctrl #(
     end
     assign search_start = start_sync[1] && !fuse_valid;
 
+    // A rising search_start, one gate from a register: the synchroniser's first flop tells one
+    // edge ahead whether the second rises.
+    always_ff @(posedge clk or negedge core_rst_n) begin
+        if (!core_rst_n) start_rising <= 1'b0;
+        else             start_rising <= start_sync[0] && !search_start;
+    end
+    assign search_restart = start_rising && !fuse_valid;
+
     trim_search #(
         .SETTLE(SETTLE)
     ) trim (
         .clk    (clk),
         .rst_n  (core_rst_n),
-        .start  (search_start),
+        .restart(search_restart),
         .dout   (dout),
         .code   (search_code),
         .search (search_run),

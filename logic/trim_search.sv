@@ -5,92 +5,144 @@
 // trip point.
 //
 // SETTLE covers the receiver's latency: a code set on edge k is decided on edge k+1 and shows
-// on DOUT after edge k+2, so samples on edges k+1 .. k+SETTLE are dropped. A rising start
+// on DOUT after edge k+2, so samples on edges k+1 .. k+SETTLE are dropped. A restart pulse
 // (re)starts the search; an unknown dout counts as a zero.
+//
+// Built for 800 MHz at the slow corner, where a path from a register has room for about three
+// gates and dout arrives late. The timer is a free-running Johnson counter whose decodes are
+// registers set one edge ahead, and the ones are counted one edge late, so that dout only
+// reaches the sample's register and the verdict's. The trial bit's verdict is a register that
+// clears the bit at the code output through one gate, and in code_ob on the next edge; the
+// result register takes the code on the edge after the LSB's decision, which a multiplexer
+// shows at once. Timer and trial bit, which no output shows, are set on the edge after a
+// restart.
 `timescale 1ps / 1ps
 
 module trim_search #(
     parameter int SETTLE = 3  // dropped samples a code change: 2 is the latency, keep 3 or more
 ) (
     input  logic       clk,
-    input  logic       rst_n,   // asynchronous, active low
-    input  logic       start,   // rising edge starts the search
-    input  logic       dout,    // retimed receiver decision
-    output logic [4:0] code,    // two's complement, to the DAC
-    output logic       search,  // high while the search runs
-    output logic       done,    // high once a result is held
-    output logic [4:0] result   // found code, two's complement
+    input  logic       rst_n,    // asynchronous, active low
+    input  logic       restart,  // (re)starts the search on this edge
+    input  logic       dout,     // retimed receiver decision
+    output logic [4:0] code,     // two's complement, to the DAC
+    output logic       search,   // high while the search runs
+    output logic       done,     // high once a result is held
+    output logic [4:0] result    // found code, two's complement
 );
 
     localparam int COUNT = 16;               // samples per trial bit
     localparam int LAST  = SETTLE + COUNT - 1;
-    localparam int TW    = $clog2(LAST + 1);
+    localparam int TW    = LAST / 2 + 1;     // Johnson timer: 2 * TW states cover 0 .. LAST
 
-    logic          start_q;    // start on the previous edge
-    logic [4:0]    code_ob;    // code + 16
-    logic [4:0]    trial;      // one-hot trial bit
-    logic [TW-1:0] timer;      // edges since the code changed, less one
-    logic [4:0]    ones;       // ones counted for this trial bit
-    logic          counting;   // this edge's sample is counted
-    logic          last;       // this edge's sample is the last of the trial bit
-    logic          too_high;   // majority of ones: clear the trial bit
+    logic          restarted;    // restart on the previous edge
+    logic [TW-1:0] timer;        // edges since the code changed, less one, Johnson count
+    logic          clear;        // timer back to its start: restarted, or the last sample
+    logic          before_last;  // timer == LAST - 1, searching
+    logic          in_window;    // this edge's sample is counted: timer >= SETTLE
+    logic [4:0]    trial;        // one-hot trial bit
+    logic [4:0]    decide;       // the trial bit on its last sample, else zero
+    logic          sample;       // this edge's decision, an unknown one as a zero
+    logic          counted;      // the previous edge's sample, if counted
+    logic [7:0]    ones;         // counted samples before the previous edge: ones[n] is n+1 or more
+    logic          ge8, ge7;     // 8, or 7, or more ones counted before this edge
+    logic          too_high;     // 8 or more of 16 with this edge's sample: clear the trial bit
+    logic [4:0]    cleared;      // the bit decided on the previous edge, if the code was too high
+    logic [4:0]    code_ob;      // code + 16, but for cleared
+    logic [4:0]    code_ob_now;  // code + 16
+    logic          taken;        // the LSB decided on the previous edge, no restart with it
+    logic [4:0]    result_held;  // result, from the edge after the LSB's decision
 
-    assign counting = search && (timer >= TW'(SETTLE));
-    assign last     = search && (timer == TW'(LAST));
-    // 8 or more of 16, this edge's sample included; an unknown dout is no one
-    assign too_high = (ones >= 5'd8) || ((ones == 5'd7) && (dout == 1'b1));
+    // Johnson state s of the timer: the two bits on either side of its edge of ones
+    function automatic logic timer_is(logic [TW-1:0] value, int s);
+        if (s == 0)
+            return !value[TW-1] && !value[0];
+        else if (s < TW)
+            return value[s-1] && !value[s];
+        else if (s == TW)
+            return value[TW-1] && value[0];
+        else
+            return !value[s-TW-1] && value[s-TW];
+    endfunction
 
-    assign code = {~code_ob[4], code_ob[3:0]};
+    assign sample   = (dout === 1'b1);
+    assign ge8      = ones[7] || (ones[6] && counted);
+    assign ge7      = ones[6] || (ones[5] && counted);
+    assign too_high = ge8 || (ge7 && sample);
+
+    // the last verdict at the outputs; once the LSB is taken, only it can be cleared
+    assign code_ob_now = code_ob & ~cleared;
+    assign code        = {~code_ob_now[4], code_ob_now[3:0]};
+    assign result      = taken ? {~code_ob[4], code_ob[3:1], code_ob[0] && !cleared[0]}
+                               : result_held;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_q <= 1'b0;
-            code_ob <= 5'b10000;
-            trial   <= 5'b00000;
-            timer   <= '0;
-            ones    <= 5'd0;
-            search  <= 1'b0;
-            done    <= 1'b0;
-            result  <= 5'd0;
+            restarted   <= 1'b0;
+            timer       <= '0;
+            clear       <= 1'b0;
+            before_last <= 1'b0;
+            in_window   <= 1'b0;
+            trial       <= 5'b00000;
+            decide      <= 5'b00000;
+            counted     <= 1'b0;
+            ones        <= '0;
+            cleared     <= 5'b00000;
+            taken       <= 1'b0;
+            code_ob     <= 5'b10000;
+            search      <= 1'b0;
+            done        <= 1'b0;
+            result_held <= 5'd0;
         end else begin
-            start_q <= start;
-            if (start && !start_q) begin
-                // restart: MSB on trial, the rest clear (code 0)
+            restarted <= restart;
+
+            // timer: state 1 after a restart (its edge was state 0), 0 after the last sample
+            if (clear)
+                timer <= restarted ? TW'(1) : '0;
+            else
+                timer <= {timer[TW-2:0], ~timer[TW-1]};
+
+            // decodes of the timer's next state
+            clear       <= restart || before_last;
+            before_last <= !restart && !clear && search && timer_is(timer, LAST - 2);
+            // After a restart in the window it stays set one edge, which the ones count,
+            // cleared outside the window, outlives with SETTLE of 2 or more.
+            in_window   <= !clear && search && (in_window || timer_is(timer, SETTLE - 1));
+
+            // trial bit: the MSB after a restart, the next one after the last sample
+            if (restarted)
+                trial <= 5'b10000;
+            else
+                trial <= (trial & ~decide) | (decide >> 1);
+            decide  <= (!restart && before_last) ? trial : 5'b00000;
+
+            // ones: thermometer count held at 8, cleared outside the window
+            counted <= sample && in_window;
+            if (!in_window)
+                ones <= '0;
+            else if (counted)
+                ones <= {ones[6:0], 1'b1};
+            // the verdict, which a restart on its edge annuls
+            cleared <= (restart || !too_high) ? 5'b00000 : decide;
+            taken   <= !restart && decide[0];
+
+            // code, search and done, which the outputs show
+            if (restart) begin
+                // MSB on trial, the rest clear (code 0)
                 code_ob <= 5'b10000;
-                trial   <= 5'b10000;
-                timer   <= '0;
-                ones    <= 5'd0;
                 search  <= 1'b1;
                 done    <= 1'b0;
-            end else if (search) begin
-                if (counting && dout == 1'b1)
-                    ones <= ones + 5'd1;
-                if (!last) begin
-                    timer <= timer + TW'(1);
-                end else begin
-                    timer <= '0;
-                    ones  <= 5'd0;
-                    if (trial[0]) begin
-                        // LSB decided: hold the result
-                        search <= 1'b0;
-                        done   <= 1'b1;
-                        trial  <= 5'b00000;
-                        if (too_high) begin
-                            code_ob[0] <= 1'b0;
-                            result     <= {~code_ob[4], code_ob[3:1], 1'b0};
-                        end else begin
-                            result     <= {~code_ob[4], code_ob[3:0]};
-                        end
-                    end else begin
-                        // next bit on trial, this one cleared if the code was too high
-                        if (too_high)
-                            code_ob <= (code_ob & ~trial) | (trial >> 1);
-                        else
-                            code_ob <= code_ob | (trial >> 1);
-                        trial <= trial >> 1;
-                    end
+            end else begin
+                // the last verdict: the bit cleared if the code was too high; the next on trial
+                code_ob <= code_ob_now | (decide >> 1);
+                if (decide[0]) begin
+                    // LSB decided: hold the result
+                    search <= 1'b0;
+                    done   <= 1'b1;
                 end
             end
+            if (taken)
+                result_held <= result;
         end
     end
 

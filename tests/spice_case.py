@@ -24,8 +24,8 @@ class Run:
         self.code = code
 
     def analyses(self):
-        """How many analyses produced data."""
-        return len(re.findall(r"No\. of Data Rows", self.log))
+        """How many analyses produced data, or were stopped by a 'stop when' condition."""
+        return len(re.findall(r"No\. of Data Rows|condition met: stop", self.log))
 
 
 def bench_part(bench, part):

@@ -29,13 +29,14 @@ class TrimFigures(unittest.TestCase):
         self.assertAlmostEqual(figures["cm_shift_mv"], 4.0, delta=1e-3)
 
     def test_shift_is_the_range_in_either_order(self):
-        # extremes at 2.2 V and 0.2 V instead: 0.2 V now +2.50, 2.2 V -1.50 mV
+        # extremes at 2.2 V and 0.2 V swapped: 0.2 V now +2.50, 2.2 V -1.50 mV
         figures = run(lambda text: text.replace("48.1n 1.1985 58n 1.1985", "48.1n 1.2025 58n 1.2025")
-                      .replace("78.1n 1.2025", "78.1n 1.1985"))
+                      .replace("58.1n 1.2025)", "58.1n 1.1985)"))
         self.assertAlmostEqual(figures["cm_shift_mv"], 4.0, delta=1e-3)
         self.assertAlmostEqual(figures["offset_02_mv"], 2.525, delta=1e-3)
-        # the largest step between neighbours is not the range
-        figures = run(lambda text: text.replace("68.1n 1.2009\n+ 78n 1.2009", "68.1n 1.2045\n+ 78n 1.2045"))
+        self.assertAlmostEqual(figures["offset_22_mv"], -1.475, delta=1e-3)
+        # the largest step between neighbours (0.4 to 4.5 mV) is not the range
+        figures = run(lambda text: text.replace("58.1n 1.2025)", "58.1n 1.2045)"))
         self.assertAlmostEqual(figures["cm_shift_mv"], 6.0, delta=1e-3)
 
     def test_code_bits(self):
@@ -67,7 +68,7 @@ class TrimFigures(unittest.TestCase):
         self.assertEqual(figures["code"], -3)
 
     def test_record_that_stops_early_gives_no_shift(self):
-        figures = run(lambda text: text.replace(" 70n 6 70.05n 7 80n 7 80.05n 8)", ")"))
+        figures = run(lambda text: text.replace(" 60n 5 60.05n 6)", ")"))
         self.assertAlmostEqual(figures["offset_mv"], 0.425, delta=1e-3)  # the deck ran
         self.assertIsNone(figures.get("cm_shift_mv"))
 

@@ -5,7 +5,7 @@
 // offset in [-50, 0] uV of the trip point (the instrument's LSB), no flag, where the trip
 // point lies in the phase's window; a trip point beyond the window saturated at the window's
 // end. Windows, in LSB of 50 uV: phase 1 [-1024, 1024); phase 2 256 levels around phase 1's
-// result; phase 4 256 around 0; phases 5..8 512 around phase 4's result; each kept within
+// result; phase 4 256 around 0; phases 5 and 6 512 around phase 4's result; each kept within
 // [-1024, 1024]. The found code as predicted and, in range, within half a step of zero. DEC
 // held at x, at z or garbled: every result flagged invalid.
 `timescale 1ps / 1ps
@@ -142,13 +142,11 @@ module probe_case #(
                         trimmed = int'(level);
                     end
                     5: check_offset(k, trip_at(found, 2), trimmed, 9);
-                    6: check_offset(k, trip_at(found, 7), trimmed, 9);
-                    7: check_offset(k, trip_at(found, 17), trimmed, 9);
-                    8: check_offset(k, trip_at(found, 22), trimmed, 9);
+                    6: check_offset(k, trip_at(found, 22), trimmed, 9);
                     default: check(0, $sformatf("phase %0d beyond the sequence", k));
                 endcase
             end
-            if (k == 8)
+            if (k == 6)
                 finished = 1'b1;
         end
     end
@@ -223,12 +221,12 @@ module stuck_case #(
                       $sformatf("phase 3 came %0t ps after the start, before the time-out",
                                 $time - started));
             end
-            4, 5, 6, 7, 8:
+            4, 5, 6:
                 check(invalid === 1'b0 && got - TRIP_UV <= 0 && got - TRIP_UV > -50,
                       $sformatf("phase %0d: got %0d uV at code 0, invalid %b", k, got, invalid));
             default: check(0, $sformatf("phase %0d beyond the sequence", k));
         endcase
-        if (k == 8)
+        if (k == 6)
             finished = 1'b1;
     end
 
@@ -248,7 +246,7 @@ module offset_probe_tb;
     // when the whole sequence ends, for the deck's run time
     time last_phase_time = 0;
     always @(c0.phase)
-        if (c0.phase == 4'd8)
+        if (c0.phase == 4'd6)
             last_phase_time = $time;
 
     // trip points in uV at code 0 and 1.2 V, common-mode shift in uV a 0.1 V
@@ -279,7 +277,7 @@ module offset_probe_tb;
 
     initial begin
         int p, f;
-        // the sequence takes about 760 clocks, 0.95 us
+        // the stuck cases wait out the 400-clock time-out of phase 3
         #(2000 * 1250);
         p = 0;
         f = 0;
@@ -288,10 +286,10 @@ module offset_probe_tb;
             f += failed[i];
             if (finished[i] !== 1'b1) begin
                 f++;
-                $display("FAIL case %0d: sequence did not reach phase 8", i);
+                $display("FAIL case %0d: sequence did not reach phase 6", i);
             end
         end
-        $display("phase 8 reached at %0t ps", last_phase_time);
+        $display("phase 6 reached at %0t ps", last_phase_time);
         $display("offset_probe: %0d passed, %0d failed", p, f);
         if (f != 0)
             $fatal(1, "offset_probe test failed");

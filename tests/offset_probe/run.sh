@@ -1,5 +1,5 @@
 #!/bin/sh
-# Tests of the trim bench instrument and of the trim search, Icarus.
+# Tests of the trim bench instrument, Icarus, and the trim logic's own bench (benches/logic).
 # Builds into a fresh temporary folder and exits non-zero on any failure.
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
@@ -29,7 +29,7 @@ run() {
     fi
     "$VVP" -n "$work/$name.vvp" >"$work/$name.log" 2>&1
     rc=$?
-    grep -E '^FAIL|passed, .* failed|phase 8' "$work/$name.log"
+    grep -E '^FAIL|passed, .* failed|phase 6' "$work/$name.log"
     line=$(grep -E "^$name: [0-9]+ passed, [0-9]+ failed$" "$work/$name.log" | tail -n 1)
     if [ -z "$line" ]; then
         tail -n 20 "$work/$name.log"
@@ -51,7 +51,20 @@ run offset_probe offset_probe_tb $rtl $top \
     "$here/comparator_model.sv" "$here/offset_probe_tb.sv"
 run dac_probe dac_probe_tb "$root/benches/offset_probe.sv" "$root/benches/dac_top.sv" \
     "$here/comparator_model.sv" "$here/dac_probe_tb.sv"
-run trim_search trim_search_tb "$root/logic/trim_search.sv" "$here/trim_search_tb.sv"
+
+# the trim logic's bench and reset test: both figures must be 0
+if logic=$(bash "$root/benches/logic/run.sh" 2>&1); then
+    echo "$logic" | grep -E '^(FAIL|failures = |reset_unknowns = )'
+    if echo "$logic" | grep -qx 'failures = 0' && echo "$logic" | grep -qx 'reset_unknowns = 0'; then
+        passed=$((passed + 1))
+    else
+        failed=$((failed + 1))
+    fi
+else
+    echo "$logic" | tail -n 20
+    echo "FAIL logic bench: did not finish"
+    failed=$((failed + 1))
+fi
 
 echo "offset_probe_tests: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

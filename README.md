@@ -94,34 +94,12 @@ Runs outside CI, whose results are kept in the design review:
 | `make mc` | the trim bench on 40 mismatch samples at slow_cold |
 | `make review` | the design review's own benches (currents, DAC step, first-stage bias, gain and bandwidth, the front end's common-mode shift on 40 samples) |
 
-## Ports
+## Datasheet
 
-| port | dir | meaning |
-|---|---|---|
-| PADP, PADN | in | receiver inputs, 100 ohm termination between them |
-| VCT | inout | termination centre tap, 2 pF to VSS inside; the tester may force it to 1.2 V |
-| IBIAS | in | 20 uA into a diode-connected NMOS, the only reference current |
-| CLK | in | VDDL clock; the comparator decides on the rising edge and resets while CLK is low |
-| T0..T4 | in | trim code, two's complement (T4 the sign): code c moves the threshold by (c + 1/2) steps |
-| SRCH | in | high during the trim search: half a step up, so trial levels fall between final codes |
-| DEC | out | the decision, valid from t_cq after a rising CLK edge to the next |
-| DOUT | out | DEC retimed by an sg13g2_dfrbpq_1 on the next rising edge |
-| RST_N | in | reset of the retiming flop |
-| VDDH, VDDL, VSS | supply | 3.3 V input stage, 1.2 V latch, one ground |
-
-The trim logic (`logic/slicer_ctrl.sv`) takes `trim_start`, `rst_n`, `fuse_code[4:0]` and
-`fuse_valid`, and drives `dac_code[4:0]` and `dac_search` to T0..T4 and SRCH, `code_out[4:0]`
-to the fuse pins and `done`.
-
-## Trimming
-
-With zero differential input and 1.2 V common mode, a rising `trim_start` runs the search. For
-each bit, from the sign bit down in offset-binary order, the logic sets the bit, waits three
-clocks for the receiver's latency, and counts the ones of DOUT over 16 clocks: 8 or more ones
-mean the code is too high and the bit is cleared. During the search SRCH is high, which raises
-the threshold by half a step, so the search brackets the trip point between levels that lie
-halfway between the final codes and the found code ends within half a step of it. The found code
-appears on `code_out` with `done`; a fused part sets `fuse_valid` and `fuse_code` instead.
+`doc/datasheet.md` gives the ports, the operating conditions, the electrical characteristics
+with each figure's corner, source and run, the tester's trim procedure, the area, the power-up
+conditions and the long runs. The design notes (`doc/design_notes.md`) keep each design failure
+with its cause and fix, and the design review's table is `doc/design_review.rst`.
 
 ## Where things are
 
@@ -129,9 +107,10 @@ appears on `code_out` with `done`; a fused part sets `fuse_valid` and `fuse_code
 |---|---|
 | circuits/ | one SPICE subcircuit a block; `trim_dac.sp` is written by `trim_dac.py` |
 | layout/ | `slicer_core.py`, the klayout.db script that draws the comparator and trim DAC, and `plot.py`, which draws `doc/slicer_core_layout.png` |
-| logic/ | the trim search and its control, synthesisable SystemVerilog |
-| benches/ | ngspice decks, the trim bench's instrument (SystemVerilog, d_cosim) and the PRBS stimulus and bit check |
+| logic/ | the trim search and its control, synthesisable SystemVerilog, and the OpenROAD flow script (`flow.sh`, `flow/`) |
+| benches/ | ngspice decks, the trim bench's instrument (SystemVerilog, d_cosim), the PRBS stimulus and bit check, and the trim logic's self-checking Icarus bench (`logic/`) |
 | signoff/ | the sign-off configurations (`slicer.toml` for the receiver, `slicer_core.toml` for the drawn block), the locked limits (a copy) and the open items |
+| model/ | the receiver's Python model, its command bench (`bench.py`), the trim replay and the datasheet's plots |
 | review/ | the crossings' corners, for `make crossings` |
 | tests/ | tests of the measurement code and the instrument; planted faults in tests/faults |
-| doc/ | the design notes, the design review (`design_review.rst`) and the layout plot |
+| doc/ | the datasheet, the design notes, the design review (`design_review.rst`) and the plots |

@@ -146,6 +146,42 @@ that resolved late left DEC half set, and the keeper took longer than the reset 
 it: the DAC bench's instrument read DEC as unknown at tt and flagged the result. The keeper is now
 0.4 and 0.8 um wide at minimum length, a fifth of the drivers.
 
+**The latch's kickback lifted its inputs above VDDL at power-up.** With VDDL up first and VDDH
+ramping in 50 ns, LSP/LSN reached 1.575 V at fast_hot and 1.636 V at ff, -40 C, 1.32/3.6 V, over
+the kit's 1.6 V rating of sg13_lv. The waveform shows why: IBIAS (12 uA part way up the ramp)
+cannot pull pa_bias's BP down against about 1 pF of gate while VDDH rises 72 mV/ns, so BP
+follows VDDH, BLS stays near 0.15 V and the lshift sinks carry nothing. The followers' gates
+track VDDH past VDDL, their sources sit near VDDL, and each falling clock edge (the first stage's
+nodes precharging, its tail opening) kicks the undriven LSP/LSN up by 0.25 to 0.3 V; only the
+followers' reverse conduction, with their body at VSS, pulls them back. With a 1 us ramp the bias
+tracks and the highest lv node stays at 0.99 to 1.03 V in either order. The datasheet asks for a
+VDDH ramp of 1 us or more when VDDL comes first; a 50 ns ramp with VDDH first stays at 1.32 V.
+
+## Logic
+
+**The trim search missed 800 MHz by 0.43 ns at the slow corner.** In the stock flow with the
+slow and fast Liberty and the 5 % derate, that corner leaves room for about three gates between
+registers, and DOUT and the restart both arrived late in the cycle (0.31 ns short with DOUT's
+0.35 ns input budget). The search was rebuilt inside: a free-running Johnson timer whose decodes are
+registers set an edge ahead, the ones counted an edge late in a thermometer code that stops at 8,
+each trial bit's verdict held in a register and applied to the code through one gate, and the
+restart taken from a registered rising edge in slicer_ctrl. It grew from 32 to 56 flops. ABC's
+PDR proved the new logic equal to the old at slicer_ctrl's pins for SETTLE 3 and 5 (a one-off
+proof outside the project); the logic bench passes on both. The flow now closes with 39 ps of
+setup slack at the slow corner.
+
+## Model
+
+**The DAC's step read at a fixed instant was wrong.** Reading the first stage's FN - FP split at
+a fixed time in the integration, code by code, gave a DAC-to-input ratio that drifted with the
+instant, and missed about 0.5 mV of layout asymmetry that acts later in the latch. Reading each
+level once, two clocks a code, gave splits that followed the previous code. The model bench now
+nulls each code's threshold from four clocks, two at each side of a centre, read at the pins.
+
+**One mismatch seed had no operating point.** At slow_cold the .op of seed 2 stopped on a
+singular matrix; a 1 Tohm shunt from every node to ground gives it, and the same result as
+ngspice's transient fallback.
+
 ## Benches and tools
 
 **The clock sampled before mid-eye.** The benches first clocked 250 ps after the middle of each
@@ -196,9 +232,28 @@ finger as a device, 426 in slicer_core against 114 in the schematic, and a delay
 instead of 9. layout/merge_fingers.py merges the fingers of the trim DAC's devices into one
 device each (198 devices; the capacitors stay as extracted): 387.7 ps against Magic's 389.3 ps
 in the delay bench at slow_cold, 105 C, 0.2 V. Merging every device gave 361 ps and merging the
-comparator's fingers alone 370 ps, so those stay apart; why the comparator's merged fingers
-simulate faster was not found. Even so the CI run took 208 minutes of CPU against a budget of
-150.
+comparator's fingers alone 370 ps, so those stay apart. The cause is in the kit's parameters:
+its lv MOS models take the fringe capacitance per finger as 2e-16/ng (`cfrw`), so one device of
+ng = 4 has less gate overlap capacitance than four devices of ng = 1 (an .op at tt: cgsol 2.12
+against 3 x 0.75 = 3.01 fF, drain current and cgg equal). Magic lists every finger with ng = 1,
+so merging fingers removes capacitance from FN/FP and the latch. Even so the CI run took 208
+minutes of CPU against a budget of 150.
+
+**CI's CPU time, second pass.** ngspice's `rusage` on one trim run at tt showed 287 of 324 s in
+the device models' load (208,000 iterations over 45,600 accepted points, 12,800 rejected), so
+the step cap did not bind: at 50 ps the run took the same time, and trtol 20 or 50 took longer.
+What moved it was the tolerance and the length. With reltol 1e-3 in place of 1e-4 the trim run
+took 196 s instead of 324, and the offsets of the same seeds moved by at most two 0.05 mV steps
+(slow_cold and fast_hot, two samples each, and tt sample 1), about as much as a tenfold tighter
+abstol moves them. The interior common modes 0.7 and 1.7 V are gone from the trim bench: in the
+40-sample run at slow_cold they never widened the shift by more than 0.16 mV beyond what 0.2,
+1.2 and 2.2 V show, and the run is now about 310 clocks instead of 405. The prbs decks (74 s
+against 137 s of CPU at slow_cold and 0.2 V, the same bits and power) and cm (also 20 settling
+periods and a 4-period mean; within 0.02 mV at four points) take reltol 1e-3 too. dac_step stops
+once its last phase is out (about 220 of its 380 ns) and hyst ramps over 40 clocks each way
+(0.04 mV a clock). delay and dac_step keep 1e-4: the delay is read to the picosecond, and
+dac_step's half step moved by 0.09 steps at 1e-3. Six trim runs (two samples at three corners)
+took 844 s of CPU with the machine loaded by other jobs.
 
 **Icarus.** It rejects unpacked array parameters (the instrument's common-mode steps are a
 function instead), and its $isunknown is wrong on a concatenation (use a reduction XOR
