@@ -33,7 +33,7 @@ named here are listed below the table.
      - high
      - BTRIM from a replica of the first stage (input device at VREF on a copy of the tail); every unit always steered, with a twin cell; half-unit search offset (second review, case 1).
      - ``make review-r2`` (dac_step at three corners); rows offset_trimmed at three corners (run S, first cut); benches/logic/logic_tb.sv (the logic bench, row logic_bench): the search against offsets over the whole range and beyond it
-     - Step (code -1 to 0) and mean step at the pins: 1.09 / 1.20 mV at slow_cold, 1.50 / 1.58 at tt, 1.67 / 2.18 at fast_hot; range +-18.6, +-24.4 and +-33.7 mV. The budget's 1.2 to 2.0 mV and +-24 mV are missed at slow_cold (range) and fast_hot (mean step); the replica follows the first stage but not the front end's gain, which falls 20 % from slow_cold to fast_hot. offset_trimmed: -0.58 to +1.78 mV over 24 samples (limit +-3) Run C: offset_trimmed -0.45 to +0.42 mV over 24 samples; search_half_step 0.35 to 0.66 of a step. The dac_step bench after the pair was doubled (schematic, before the latch and preamp changes): step 1.46 mV, mean 1.22 mV, range +-19.0 mV at slow_cold; 1.50, 1.45, +-22.4 mV at tt; 1.77, 2.00, +-31.1 mV at fast_hot. The budget's +-24 mV range is still missed at slow_cold and tt.
+     - Step (code -1 to 0) and mean step at the pins: 1.09 / 1.20 mV at slow_cold, 1.50 / 1.58 at tt, 1.67 / 2.18 at fast_hot; range +-18.6, +-24.4 and +-33.7 mV. The budget's 1.2 to 2.0 mV and +-24 mV are missed at slow_cold (range) and fast_hot (mean step); the replica follows the first stage but not the front end's gain, which falls 20 % from slow_cold to fast_hot. offset_trimmed: -0.58 to +1.78 mV over 24 samples (limit +-3) Run C: offset_trimmed -0.45 to +0.42 mV over 24 samples; search_half_step 0.35 to 0.66 of a step. The dac_step bench after the pair was doubled (schematic, before the latch and preamp changes): step 1.46 mV, mean 1.22 mV, range +-19.0 mV at slow_cold; 1.50, 1.45, +-22.4 mV at tt; 1.77, 2.00, +-31.1 mV at fast_hot. The budget's +-24 mV range is still missed at slow_cold and tt. Run D (extracted core, after the latch and replica changes of D1 to D6): 0.31 / 0.37 mV at slow_cold, 1.30 / 0.85 at tt, 1.72 / 1.23 at fast_hot; range +-5.7, +-13.2 and +-19.0 mV; offset_trimmed -0.50 to +0.42 mV. The step no longer tracks the front end over corners (E2). Open.
    * - R3
      - VREF = 0.625 VDDL starves the first stage at slow_cold and VDDL 1.08 V.
      - high
@@ -57,7 +57,7 @@ named here are listed below the table.
      - medium
      - One transient a sample, offsets by bisection at three clocks a step, one settle a common mode (about 750 clocks); faults aimed at the short delay bench.
      - the times of one trim and one prbs run at slow_cold; CI's duration, printed at its end
-     - With eight runs side by side on eight cores (run S in CI on commit 5f6eba8): one trim run at slow_cold 406 s, one prbs run at slow_cold 125 s. The whole CI run, tests and sign-off with the fault, took 28 min 51 s Run C: 29 min 33 s of wall time and 207 min 52 s of CPU (user and system of every child), over the 150 core-minute budget. The 24 trim runs on the extracted comparator are the bulk. Open.
+     - With eight runs side by side on eight cores (run S in CI on commit 5f6eba8): one trim run at slow_cold 406 s, one prbs run at slow_cold 125 s. The whole CI run, tests and sign-off with the fault, took 28 min 51 s Run C: 29 min 33 s of wall time and 207 min 52 s of CPU (user and system of every child), over the 150 core-minute budget. The 24 trim runs on the extracted comparator were the bulk. Run D, after the second pass on CI time (design notes), with the model, the logic bench, the flow and four faults: 22 min 18 s of wall time and 130 min 46 s of CPU. Closed.
    * - 2.1
      - The bit-by-bit search tests only the levels it can settle on, so it can end a whole step from the trip point (+0.4 step needs code 0, the search gives -1).
      - high
@@ -111,7 +111,7 @@ named here are listed below the table.
      - high
      - A supply condition in the datasheet (VDDH first, or a VDDL-first VDDH ramp of 1 us or more, over which the bias tracks); the bench ramps in 50 ns or 1 us (parameter tramp). No circuit change.
      - the powerup bench (``make crossings``, last step), four corners by two orders by two ramps
-     - @@E1@@
+     - Cause found. VDDL first, 50 ns: 1.575 V at fast_hot, 1.636 V at ff_cold_high (over 1.6 V). 1 us ramps: 1.031 V at most in either order. Every run starts and decides right (table below).
    * - E2
      - The trim step does not follow the front end over corners: code -1 to 0 gives 0.31 mV at slow_cold, 1.30 mV at tt and 1.72 mV at fast_hot at the pins (mean step 0.37, 0.85, 1.23 mV; range +-5.7, +-13.2, +-19.0 mV), so a code found at one corner does not hold at another. A part trimmed at tt with code +5 would be off by 5 x (0.85 - 0.37) = 2.4 mV at slow_cold from the mean steps alone.
      - high
@@ -137,6 +137,9 @@ Runs
 - Run C: ``bash .ci/run`` in a clean clone of de39adc with an empty HOME, on this machine (8
   cores; ``make mc`` and ``make crossings`` ran beside it at a lower priority). Extracted. Its
   own ``spec/table.md`` is the README's results table.
+- Run D: ``bash .ci/run`` in a clean clone of 4964964 with an empty HOME, on this machine (8
+  cores; two power-up runs of ``make crossings`` beside it). Extracted. Both configurations ended
+  SIGNOFF PASS; its ``spec/table.md`` is the README's results table.
 - Run P: a copy of the delay bench with probes on FN, FP, OUTP and OUTN at the end of the reset
   phase before the falling decision (kept outside the project), at the 18 points of delay_20mv,
   on the schematic of the committed circuits with wire estimates from the drawn layout (22 fF on
@@ -261,45 +264,100 @@ runs met their rows. Limits: 0 errors, 500 ps, 0.6 to 0.9 V, 45 deg, +-3 mV, 10 
 Power-up
 --------
 
-The powerup bench brings VDDH and VDDL up from 0 V in 50 ns each, 100 ns apart, with the clock
-(its swing following VDDL) and a 1100 pattern at +-50 mV and 1.2 V common mode running from the
-start, IBIAS rising with VDDH and the flop's reset released once both supplies are up. It then
-checks 32 decisions and the latch common mode, and records the highest voltage on the sg13_lv
-nodes that the VDDH domain drives (LSP, LSN, the fold mirrors' nodes, VREF, BLS, BTRIM).
-These four runs were made on the circuits before the last preamp and pa_bias edit (fold
-degeneration and VCAS), slicer_core extracted; they were not rerun after it.
+The powerup bench brings VDDH and VDDL up from 0 V, each in tramp (50 ns or 1 us), 100 ns apart,
+with the clock (its swing following VDDL) and a 1100 pattern at +-50 mV and 1.2 V common mode
+running from the start, IBIAS rising with VDDH and the flop's reset released once both supplies
+are up. It then checks 32 decisions and the latch common mode, 150 ns after the second ramp, and
+records the highest voltage on the sg13_lv nodes that the VDDH domain drives (LSP, LSN, the fold
+mirrors' nodes, VREF, BLS, BTRIM). The twelve runs were made on the circuits of commit 4964964
+(slicer_core extracted), three or four side by side.
 
 .. list-table:: Power-up
    :header-rows: 1
 
    * - Corner
      - First supply
+     - Ramp
      - Errors in 32 bits
      - Latch common mode (V)
      - Highest lv node (V)
    * - slow_cold
      - VDDH
+     - 50 ns
      - 0
      - 0.860
      - 1.028
    * - slow_cold
      - VDDL
+     - 50 ns
      - 0
      - 0.862
-     - 1.308
+     - 1.309
+   * - slow_cold
+     - VDDH
+     - 1 us
+     - 0
+     - 0.767
+     - 0.989
+   * - slow_cold
+     - VDDL
+     - 1 us
+     - 0
+     - 0.773
+     - 1.031
    * - fast_hot
      - VDDH
+     - 50 ns
      - 0
      - 0.764
      - 1.314
    * - fast_hot
      - VDDL
+     - 50 ns
      - 0
      - 0.768
      - 1.575
+   * - fast_hot
+     - VDDH
+     - 1 us
+     - 0
+     - 0.764
+     - 0.988
+   * - fast_hot
+     - VDDL
+     - 1 us
+     - 0
+     - 0.764
+     - 0.988
+   * - ff_cold_high
+     - VDDH
+     - 50 ns
+     - 0
+     - 0.762
+     - 1.322
+   * - ff_cold_high
+     - VDDL
+     - 50 ns
+     - 0
+     - 0.765
+     - 1.636
+   * - ff_cold_high
+     - VDDH
+     - 1 us
+     - 0
+     - 0.762
+     - 1.024
+   * - ff_cold_high
+     - VDDL
+     - 1 us
+     - 0
+     - 0.762
+     - 1.024
 
-The bias and the common-mode loop start with no help from the bench in all four runs. With VDDL
-first at fast_hot, LSN reaches 1.575 V and LSP 1.563 V at about 186 ns, while VDDH ramps: 0.25 V
-above VDDL and over the 1.32 V limit of the lv supply, on the comparator's input gates. At
-slow_cold the same overshoot reaches 1.308 V against VDDL's 1.08 V. The cause is not found yet;
-it stays open in the pending list (powerup_lv_rating).
+The bias and the common-mode loop start with no help from the bench in every run, and every
+decision is right. With VDDL first and a 50 ns VDDH ramp, LSP/LSN are kicked above VDDL (finding
+E1 and the design notes): 1.575 V at fast_hot and 1.636 V at ff_cold_high, the latter over the
+kit's 1.6 V rating of sg13_lv. With 1 us ramps the highest lv node is the one of normal operation
+(the same in both orders at fast_hot and ff_cold_high), 1.031 V at most. The datasheet asks for a
+VDDH ramp of 1 us or more when VDDL comes first. At slow_cold the 50 ns runs read the latch
+common mode (0.86 V) before the loop has settled to its 0.77 V.

@@ -28,42 +28,47 @@ IBIAS ------> pa_bias: mirrors, switch levels, VREF, common-mode OTA on (LSP+LSN
 ## Results
 
 The table is the own `spec/table.md` of `signoff run signoff/slicer.toml` inside `bash .ci/run`,
-run on commit de39adc in a clean clone with an empty HOME (29 min 33 s of wall time on 8 cores,
-207 min 52 s of CPU). slicer_core (the comparator and trim DAC) is its extracted netlist in every
-bench: Magic's extraction of the drawn layout, capacitance only, with the trim DAC's fingers
-merged (layout/merge_fingers.py). The other blocks are schematics with estimated wire loads.
-The table's status reads "on the schematic" all the same; the run's netlists folder shows
-slicer_core as the extracted netlist and the other blocks as schematics. "Where" is the corner and condition of
-the worst value; each row's values are in that run's `spec/values.csv`. The run ended SIGNOFF
-OPEN: every row that has a bench is met, and the model, the logic bench and the flow are on the
-open list. The last two rows are the project's own. `signoff run signoff/slicer_core.toml` in
-the same run ended SIGNOFF PASS: DRC clean in the kit's deck, LVS matched, 3480 um2, and t_cq
-of slicer_core alone at 20 mV 301.5 ps worst (slow_cold, 105 C; limit 500 ps) on Magic's own
-extraction.
+run D: commit 4964964 in a clean clone with an empty HOME, 22 min 18 s of wall time on 8 cores
+and 130 min 46 s of CPU (user and system of every child). Both configurations ended SIGNOFF
+PASS. slicer_core (the comparator and trim DAC) is its extracted netlist in every bench and in
+the model's bench: Magic's extraction of the drawn layout, capacitance only, with the trim DAC's
+fingers merged (layout/merge_fingers.py). The other blocks are schematics with estimated wire
+loads. The status column reads "on the schematic" all the same; the run's netlists folder shows
+slicer_core as the extracted netlist. "Where" is the corner and condition of the worst value;
+each row's values are in that run's `spec/values.csv`. The last five rows are the project's own.
+The model, logic and flow rows come from command benches: the Python model fitted at each
+corner, the trim logic's Icarus bench, and the stock OpenROAD flow. `signoff run
+signoff/slicer_core.toml` in the same run: DRC clean in the kit's deck, LVS matched, 3480 um2,
+and t_cq of slicer_core alone at 20 mV 301.5 ps worst (slow_cold, 105 C; limit 500 ps).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | bit errors, 127 PRBS7 bits at 800 Mb/s, +-50 mV at the pins, typical corner | at most 0 | 0 | bits | tt vcm=0.2 | 0 | 0 | met on the schematic |
 | bit errors, 127 PRBS7 bits at 800 Mb/s, +-50 mV at the pins, every corner, extracted comparator | at most 0 | 0 | bits | tt vcm=0.2 | 0 | 0 | met on the schematic |
-| input offset after the trim search, 1.2 V common mode, 8 mismatch samples per corner | at least -3, at most 3 | -0.45291 | mV | fast_hot sample 5 | -0.45291 | 0.42193 | met on the schematic |
-| offset shift after trim over 0.2 to 2.2 V common mode, same samples | at most 10 | 3.446 | mV | slow_cold sample 7 | 0.37963 | 3.446 | met on the schematic |
+| input offset after the trim search, 1.2 V common mode, 8 mismatch samples per corner | at least -3, at most 3 | -0.50497 | mV | fast_hot sample 5 | -0.50497 | 0.4183 | met on the schematic |
+| offset shift after trim over 0.2 to 2.2 V common mode, same samples | at most 10 | 3.4012 | mV | slow_cold sample 7 | 0.35994 | 3.4012 | met on the schematic |
 | clock-to-output delay at 20 mV input, extracted comparator | at most 500 | 387.71 | ps | slow_cold temp=105 vcm=0.2 | 169.18 | 387.71 | met on the schematic |
 | front-end noise 1 kHz to 2 GHz, input-referred by midband gain, estimated from .noise | at most 1000 | 179.09 | uV | fast_hot vcm=0.2 | 87.843 | 179.09 | met on the schematic |
-| power from VDDH and VDDL at 800 Mb/s, typical corner | at most 12 | 7.6951 | mW | tt vcm=0.2 | 5.6441 | 7.6951 | met on the schematic |
-| latch input common mode at every supply and input common mode | at least 0.6, at most 0.9 | 0.84605 | V | slow_cold vcm=1.2 vdd=1.32 vddh=3.6 | 0.68995 | 0.84605 | met on the schematic |
+| power from VDDH and VDDL at 800 Mb/s, typical corner | at most 12 | 7.6891 | mW | tt vcm=0.2 | 5.6378 | 7.6891 | met on the schematic |
+| latch input common mode at every supply and input common mode | at least 0.6, at most 0.9 | 0.84606 | V | slow_cold vcm=1.2 vdd=1.32 vddh=3.6 | 0.68996 | 0.84606 | met on the schematic |
 | phase margin of the common-mode feedback loop at every supply and input common mode | at least 45 | 62.867 | deg | slow_cold vcm=0.2 vdd=1.08 vddh=3.6 | 62.867 | 96.187 | met on the schematic |
-| model delay against transistors at 5, 20 and 100 mV overdrive | at most 20 |  | % |  |  |  | not measured |
-| failures of the self-checking bench of the trim search, Icarus | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| routing and DRC violations of the trim search's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| setup and hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| model delay against transistors at 5, 20 and 100 mV overdrive | at most 20 | 1.5342 | % | fast_hot | 0.87664 | 1.5342 | met on the schematic |
+| failures of the self-checking bench of the trim search, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and DRC violations of the trim search's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| setup and hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0394 | ns | tt | 0.0394 | 0.0394 | met |
 | bit errors, 127 PRBS7 bits at 1.25 Gb/s, +-50 mV, every corner | at most 0 | 0 | bits | tt vcm=0.2 | 0 | 0 | met on the schematic (stretch) |
-| offset sigma before trim, 1.2 V common mode | at most 8 | 4.1496 | mV | fast_hot, sigma of 8 samples | 1.6881 | 4.1496 | met on the schematic (stretch) |
+| offset sigma before trim, 1.2 V common mode | at most 8 | 4.0849 | mV | fast_hot, sigma of 8 samples | 1.6831 | 4.0849 | met on the schematic (stretch) |
 | trim search half step at the pins, in steps, 1.2 V common mode | at least 0.25, at most 0.75 | 0.66476 | steps | slow_cold | 0.34612 | 0.66476 | met on the schematic |
-| width of the band where the decision depends on history, slow ramp up and down, 1.2 V common mode | at most 0.2 | 0.023101 | mV | slow_cold | 0 | 0.023101 | met on the schematic |
+| width of the band where the decision depends on history, slow ramp up and down, 1.2 V common mode | at most 0.2 | 0.042001 | mV | slow_cold | 0 | 0.042001 | met on the schematic |
+| share of parts trimmed within +-3 mV, trim search replayed on 10,000 parts, model (raw spread of the front end only) | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
+| log10 of the bit error rate at +-50 mV, 800 Mb/s, mid-eye, 3 mV residual offset, model | at most -12 | -8180.8 | log10 | fast_hot | -25695 | -8180.8 | met on the schematic |
+| trim range each side over the raw offset sigma of 12 mismatch seeds (front end only), model | at least 3.3 | 4.0986 | sigma | slow_cold | 4.0986 | 11.272 | met on the schematic |
 
-The CPU time is over the 150 core-minute budget of CI: the 24 trim runs on the extracted
-comparator take most of it. This is open.
+Open items stay in `signoff/pending`, printed by CI: the trim step does not track the front end
+over corners, the model's raw offset spread covers the front end only, and a fuse_valid that
+rises during a search is not handled. The datasheet gives each figure with its corner and
+source.
 
 ## Getting started
 
@@ -81,7 +86,7 @@ designer's check, not the row's sign-off: the rows hold at every corner and poin
 
 Both build what they need first: `make` compiles the trim logic for ngspice's d_cosim, writes
 the generated netlist and stimuli, and draws slicer_core's GDS. Tools: `signoff`, ngspice 45 with
-XSPICE and d_cosim, Icarus Verilog 13, Python 3 (standard library only), KLayout's Python
+XSPICE and d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD, Yosys and KLayout (the trim logic's flow), Python 3 with NumPy (the model; `.ci/run` installs it from PyPI when it is missing, and matplotlib draws the plots outside CI), KLayout's Python
 module (the interpreter named by `PYTHON_EXE`), Magic and netgen (run by `signoff` for LVS and
 extraction), GNU make, and the IHP SG13G2 kit under `PDK_ROOT`. `bash .ci/run` is what CI runs;
 it prints its wall time and its CPU time at the end.
@@ -90,8 +95,10 @@ Runs outside CI, whose results are kept in the design review:
 
 | target | what it runs |
 |---|---|
-| `make crossings` | each block's shortest benches at nine crossings of the corners' process, supply, temperature and passives (review/crossings.toml), then four power-up runs |
+| `make crossings` | each block's shortest benches and two trim samples at nine crossings of the corners' process, supply, temperature and passives (review/crossings.toml), then twelve power-up runs (three corners, both orders, 50 ns and 1 us ramps) |
 | `make mc` | the trim bench on 40 mismatch samples at slow_cold |
+| `make model-replay` | the model bench at three corners, then the tester's trim search replayed on 100,000 parts a corner |
+| `make model-params` | the model bench at tt, then the logic bench's comparator parameters (`benches/logic/comparator_params.svh`) |
 | `make review` | the design review's own benches (currents, DAC step, first-stage bias, gain and bandwidth, the front end's common-mode shift on 40 samples) |
 
 ## Datasheet

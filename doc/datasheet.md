@@ -64,7 +64,76 @@ at the pins.
 
 ## Electrical characteristics
 
-@@ELECTRICAL@@
+All figures in this section come from run D, `bash .ci/run` on commit 4964964 in a clean clone
+with an empty HOME (sign-off of `signoff/slicer.toml` and `signoff/slicer_core.toml`), unless a
+row names another. Transistor figures are extracted (slicer_core from its layout, the rest
+schematics); "min" and "max" are over every corner and condition that the row's bench runs, and
+"typ" is the tt figure where the bench runs at tt.
+
+| parameter | conditions | min | typ | max | unit | where min / max | source |
+|---|---|---|---|---|---|---|---|
+| bit errors, 127 PRBS7 bits | 800 Mb/s, +-50 mV, 0.2, 1.2 and 2.2 V, every corner | 0 | 0 | 0 | bits | | extracted |
+| bit errors, 127 PRBS7 bits | 1.25 Gb/s, the same conditions | 0 | 0 | 0 | bits | | extracted |
+| clock-to-output delay, CLK to DEC | 20 mV at the pins, -40 and 105 C, 0.2 to 2.2 V | 169.2 | 220.2 (tt, -40 C, 1.2 V) | 387.7 | ps | fast_hot -40 C 2.2 V / slow_cold 105 C 0.2 V | extracted |
+| clock-to-output delay, slicer_core alone | 20 mV at its inputs from the lshift's impedance, srbuf load, -40 and 105 C | | | 301.5 | ps | slow_cold 105 C | extracted (slicer_core.toml) |
+| offset after trim | 1.2 V, trim search at the corner, 8 samples a corner | -0.50 | | +0.42 | mV | fast_hot sample 5 / tt sample 2 | extracted |
+| offset before trim, sigma | 1.2 V, 8 samples a corner | 1.68 | 2.07 | 4.08 | mV | slow_cold / fast_hot | extracted |
+| offset shift after trim | 0.2 and 2.2 V against 1.2 V, same samples | 0.36 | | 3.40 | mV | slow_cold samples 1 / 7 | extracted |
+| trim step, code -1 to 0 | at the pins, 1.2 V | 0.31 | 1.30 | 1.72 | mV | slow_cold / fast_hot | extracted (dac_step) |
+| trim step, mean of -16 to 15 | at the pins, 1.2 V | 0.37 | 0.85 | 1.23 | mV | slow_cold / fast_hot | extracted (dac_step) |
+| trim range each side | at the pins, 1.2 V | 5.7 | 13.2 | 19.0 | mV | slow_cold / fast_hot | extracted (dac_step) |
+| search half step | SRCH high, in steps | 0.35 | 0.35 | 0.66 | steps | tt / slow_cold | extracted (dac_step) |
+| hysteresis band | slow ramp up and down, 0.04 mV a clock, 1.2 V | 0 | 0 | 0.042 | mV | tt / slow_cold | extracted |
+| front-end noise, input-referred | 1 kHz to 2 GHz, .noise, referred by the 10 MHz gain | 87.8 | | 179.1 | uV rms | slow_cold 2.2 V / fast_hot 0.2 V | schematic front end, clock stopped (estimate) |
+| power, VDDH and VDDL | 800 Mb/s, PRBS7, tt | 5.64 | 6.54 (1.2 V) | 7.69 | mW | 2.2 V / 0.2 V | extracted |
+| latch input common mode | every supply and input common mode | 0.690 | | 0.846 | V | fast_hot 2.2 V VDDL 1.08 V VDDH 3.0 V / slow_cold 1.2 V 1.32 V 3.6 V | extracted |
+| common-mode loop phase margin | every supply and input common mode | 62.9 | | 96.2 | deg | slow_cold 0.2 V 1.08 V 3.6 V / slow_cold 2.2 V 1.32 V 3.0 V | extracted |
+| front-end gain, 10 MHz | LSP - LSN over the pins, 1.2 V | 5.53 | 6.55 | 7.14 | V/V | fast_hot / slow_cold | model bench (.ac) |
+| front-end bandwidth | -3 dB, 1.2 V | 0.39 | 0.44 | 0.48 | GHz | fast_hot / slow_cold | model bench (.ac) |
+| regeneration time constant tau | fit of t0 + tau ln(1 + V1/Vod) | 21.3 | 29.3 | 52.1 | ps | fast_hot / slow_cold | model |
+| model delay error | 5, 20 and 100 mV, both edges (never fitted on) | | 0.95 | 1.53 | % | / fast_hot | model against extracted |
+| retiming flop setup | sg13g2_dfrbpq_1, 10 % push-out | 90 | 119 | 212 | ps | fast_hot / slow_cold | schematic (kit cell) |
+| bit error rate, log10 | +-50 mV, 800 Mb/s, mid-eye, 3 mV residual offset | | -15707 | -8181 | | / fast_hot | model |
+| trim yield | trim search replayed on 10,000 parts, within +-3 mV | 100 | 100 | | % | | model (raw spread of the front end only) |
+| trim logic, bench failures and unknowns after reset | Icarus, RTL | | 0 and 0 | | | | logic bench |
+| trim logic, timing slack | stock OpenROAD flow, slow and fast, 5 % derate, 800 MHz | 0.039 | | | ns | setup at slow | flow (routed, OpenRCX) |
+| trim logic, routing and DRC violations | | | 0 | | | | flow |
+
+The model's delay against the transistors at the points it was never fitted on:
+
+| corner | overdrive (mV) | edge | transistors (ps) | model (ps) | error (%) |
+|---|---|---|---|---|---|
+| tt | 5 | rise | 264.2 | 265.0 | +0.33 |
+| tt | 5 | fall | 280.2 | 279.2 | -0.34 |
+| tt | 20 | rise | 228.8 | 227.6 | -0.55 |
+| tt | 20 | fall | 244.1 | 242.0 | -0.84 |
+| tt | 100 | rise | 192.6 | 193.4 | +0.41 |
+| tt | 100 | fall | 206.0 | 207.9 | +0.95 |
+| slow_cold | 5 | rise | 335.6 | 338.6 | +0.88 |
+| slow_cold | 5 | fall | 356.7 | 355.0 | -0.46 |
+| slow_cold | 20 | rise | 285.1 | 286.7 | +0.56 |
+| slow_cold | 20 | fall | 309.0 | 307.8 | -0.41 |
+| slow_cold | 100 | rise | 257.0 | 257.6 | +0.25 |
+| slow_cold | 100 | fall | 278.4 | 279.6 | +0.43 |
+| fast_hot | 5 | rise | 236.0 | 236.0 | +0.00 |
+| fast_hot | 5 | fall | 248.5 | 247.5 | -0.41 |
+| fast_hot | 20 | rise | 207.8 | 206.5 | -0.63 |
+| fast_hot | 20 | fall | 220.2 | 218.6 | -0.74 |
+| fast_hot | 100 | rise | 171.6 | 173.8 | +1.27 |
+| fast_hot | 100 | fall | 183.2 | 186.0 | +1.53 |
+
+The model bench's delay runs at each corner's own temperature, with the level held for two
+clocks, so its 20 mV figure (242 ps at tt, 27 C) differs from the delay bench's, which runs at -40
+and 105 C.
+
+Two limits of the figures should be kept in mind. The trim step does not track the front end
+over corners (0.31 mV at slow_cold against 1.72 mV at fast_hot for code -1 to 0), so the trim
+rows hold because the search runs at each corner, and a code found at room temperature moves the
+threshold by a different amount elsewhere. The model's raw offset spread is the front end's DC
+offset over 12 mismatch seeds (1.13 to 1.64 mV), narrower than the transistor figure above, so
+its trim yield is optimistic; with the trim bench's 1.69 mV at slow_cold a part lies beyond the
+range plus the 3 mV limit (7.6 mV) about 7 times in a million.
+
 
 ## Trimming in production
 
@@ -113,7 +182,7 @@ each MIM capacitor as 1.3 times its plate.
 
 The MIM capacitors (about 4,600 um2 of the estimate) can sit above other circuits, which would
 bring the macro near 19,000 um2. The trim logic is synthesised separately and placed with the
-chip's standard cells; its cell area is in the flow's report (@@FLOWAREA@@).
+chip's standard cells; its cell area is in the flow's report (4,463 um2 of cells, 224 cells, in a 133.6 um square die at 48 % utilisation; run D).
 
 
 ## Power-up
@@ -131,18 +200,44 @@ The powerup bench (`make crossings`, last step) brings the supplies up from 0 V 
 other, 100 ns apart, with the clock, IBIAS and a 1100 pattern at +-50 mV running, and checks 32
 decisions once both are up. Schematic, slicer_core extracted.
 
-@@PUTABLE@@
+| corner | first supply | ramp | errors in 32 bits | latch common mode (V) | highest lv node (V) |
+|---|---|---|---|---|---|
+| slow_cold | VDDH | 50 ns | 0 | 0.860 | 1.028 |
+| slow_cold | VDDL | 50 ns | 0 | 0.862 | 1.309 |
+| slow_cold | VDDH | 1 us | 0 | 0.767 | 0.989 |
+| slow_cold | VDDL | 1 us | 0 | 0.773 | 1.031 |
+| fast_hot | VDDH | 50 ns | 0 | 0.764 | 1.314 |
+| fast_hot | VDDL | 50 ns | 0 | 0.768 | 1.575 |
+| fast_hot | VDDH | 1 us | 0 | 0.764 | 0.988 |
+| fast_hot | VDDL | 1 us | 0 | 0.764 | 0.988 |
+| ff_cold_high | VDDH | 50 ns | 0 | 0.762 | 1.322 |
+| ff_cold_high | VDDL | 50 ns | 0 | 0.765 | 1.636 |
+| ff_cold_high | VDDH | 1 us | 0 | 0.762 | 1.024 |
+| ff_cold_high | VDDL | 1 us | 0 | 0.762 | 1.024 |
+
+The runs were made on commit 4964964, outside CI. At slow_cold the 50 ns runs read the latch
+common mode before the loop has settled.
 
 
 ## Long runs
 
-@@LONGRUNS@@
+These run outside CI. Each was recorded with its run.
+
+| run | what | result |
+|---|---|---|
+| `make mc` (commit de39adc) | trim bench, 40 mismatch samples, slow_cold, extracted | raw sigma 1.73 mV; trimmed -0.24 to +0.28 mV; shift rms 1.71 mV, worst 4.49 mV; no sample failing a row |
+| `make crossings` (commits de39adc and 4964964) | shortest benches and two trim samples at nine crossings, extracted | no bit errors; t_cq 415.2 ps worst (ss, bcs, 105 C); latch common mode 0.677 to 0.858 V; loop margin 59.0 deg worst; trimmed offset -0.51 to +0.49 mV; shift 2.36 mV worst |
+| power-up (commit 4964964) | twelve runs, see the power-up section | starts in every run; 1.636 V on lv gates only with VDDL first and a 50 ns ramp |
+| `make model-replay` on run D's fits | the trim search replayed on 100,000 parts a corner | within +-3 mV: 100.000 % at tt, slow_cold and fast_hot; beyond half a mean step: 15.3, 24.1 and 15.5 % (the DAC's mid-scale DNL of about 0.7 step); largest residual 0.83, 0.84 and 1.30 mV |
+
+The design review (`doc/design_review.rst`) keeps the full tables.
+
 
 ## Plots
 
-Each plot's generator is committed beside the figures it draws. The model plots come from
-`model/plots.py` on the fits of one run of the model bench at the three corners
-(@@MODELRUN@@); the others name their own run.
+Each plot's generator is committed in the project. The model plots come from `model/plots.py`
+on the model bench's fits in run D (`spec/model/CORNER/model_fit.json` of its sign-off of
+`signoff/slicer.toml`). The PRBS plot is one run of `benches/plot_prbs.py` on the files of commit 4964964.
 
 | plot | generator | what it shows |
 |---|---|---|
