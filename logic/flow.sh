@@ -9,6 +9,8 @@
 #               violations of the final netlist (slew_cap_fanout)
 #   slack_ns    the worst of setup and hold slack at the slow and fast corners, 5 % derated
 #   area_um2    the standard cells' area, fill cells left out; wall_s the flow's wall time
+#   gate_failures, gate_reset_unknowns   the logic bench and its reset test on the routed
+#               netlist (logic/gate_level.sh)
 # Everything goes under $SIGNOFF_DIR, else build/flow/. Exits non-zero when a step fails or a
 # figure can't be read.
 set -euo pipefail
@@ -139,3 +141,16 @@ for name, value in (("route_drc", route_drc), ("antenna_nets", antenna_nets),
 for name, value in slacks.items():
     print(f"{name} = {value:.4f}")
 EOF
+
+# the routed netlist through the logic bench once more, with the kit's cell models
+gate_log=$work/gate_level.log
+if ! SIGNOFF_DIR=$work/gate_level bash "$root/logic/gate_level.sh" "$results/6_final.v" \
+    >"$gate_log" 2>&1; then
+    tail -n 20 "$gate_log" >&2
+    fail "the gate-level run failed; its log is $gate_log"
+fi
+for name in failures reset_unknowns; do
+    value=$(sed -n "s/^$name = \([0-9][0-9]*\)$/\1/p" "$gate_log")
+    [ "$(printf '%s\n' "$value" | grep -c .)" -eq 1 ] || fail "no single '$name = N' line in $gate_log"
+    echo "gate_$name = $value"
+done
