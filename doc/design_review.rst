@@ -57,7 +57,7 @@ named here are listed below the table.
      - medium
      - One transient a sample, offsets by bisection at three clocks a step, one settle a common mode (about 750 clocks); faults aimed at the short delay bench.
      - the times of one trim and one prbs run at slow_cold; CI's duration, printed at its end
-     - With eight runs side by side on eight cores (run S in CI on commit 5f6eba8): one trim run at slow_cold 406 s, one prbs run at slow_cold 125 s. The whole CI run, tests and sign-off with the fault, took 28 min 51 s Run C: 29 min 33 s of wall time and 207 min 52 s of CPU (user and system of every child), over the 150 core-minute budget. The 24 trim runs on the extracted comparator were the bulk. Run D, after the second pass on CI time (design notes), with the model, the logic bench, the flow and four faults: 22 min 18 s of wall time and 130 min 46 s of CPU. Closed.
+     - With eight runs side by side on eight cores (run S in CI on commit 5f6eba8): one trim run at slow_cold 406 s, one prbs run at slow_cold 125 s. The whole CI run, tests and sign-off with the fault, took 28 min 51 s Run C: 29 min 33 s of wall time and 207 min 52 s of CPU (user and system of every child), over the 150 core-minute budget. The 24 trim runs on the extracted comparator were the bulk. Run D, after the second pass on CI time (design notes), with the model, the logic bench, the flow and four faults: 22 min 18 s of wall time and 130 min 46 s of CPU; run E 20 min 4 s and 124 min 19 s. Closed.
    * - 2.1
      - The bit-by-bit search tests only the levels it can settle on, so it can end a whole step from the trip point (+0.4 step needs code 0, the search gives -1).
      - high
@@ -140,6 +140,9 @@ Runs
 - Run D: ``bash .ci/run`` in a clean clone of 4964964 with an empty HOME, on this machine (8
   cores; two power-up runs of ``make crossings`` beside it). Extracted. Both configurations ended
   SIGNOFF PASS; its ``spec/table.md`` is the README's results table.
+- Run E: the same on 7253221, which adds the routed netlist's run of the logic bench to the
+  flow's command bench: 20 min 4 s of wall time and 124 min 19 s of CPU, both configurations
+  SIGNOFF PASS, every row of run D with the same figure.
 - Run P: a copy of the delay bench with probes on FN, FP, OUTP and OUTN at the end of the reset
   phase before the falling decision (kept outside the project), at the 18 points of delay_20mv,
   on the schematic of the committed circuits with wire estimates from the drawn layout (22 fF on

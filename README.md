@@ -28,14 +28,14 @@ IBIAS ------> pa_bias: mirrors, switch levels, VREF, common-mode OTA on (LSP+LSN
 ## Results
 
 The table is the own `spec/table.md` of `signoff run signoff/slicer.toml` inside `bash .ci/run`,
-run D: commit 4964964 in a clean clone with an empty HOME, 22 min 18 s of wall time on 8 cores
-and 130 min 46 s of CPU (user and system of every child). Both configurations ended SIGNOFF
+run E: commit 7253221 in a clean clone with an empty HOME, 20 min 4 s of wall time on 8 cores
+and 124 min 19 s of CPU (user and system of every child). Both configurations ended SIGNOFF
 PASS. slicer_core (the comparator and trim DAC) is its extracted netlist in every bench and in
 the model's bench: Magic's extraction of the drawn layout, capacitance only, with the trim DAC's
 fingers merged (layout/merge_fingers.py). The other blocks are schematics with estimated wire
 loads. The status column reads "on the schematic" all the same; the run's netlists folder shows
 slicer_core as the extracted netlist. "Where" is the corner and condition of the worst value;
-each row's values are in that run's `spec/values.csv`. The last five rows are the project's own.
+each row's values are in that run's `spec/values.csv`. The last seven rows are the project's own.
 The model, logic and flow rows come from command benches: the Python model fitted at each
 corner, the trim logic's Icarus bench, and the stock OpenROAD flow. `signoff run
 signoff/slicer_core.toml` in the same run: DRC clean in the kit's deck, LVS matched, 3480 um2,
@@ -64,6 +64,8 @@ and t_cq of slicer_core alone at 20 mV 301.5 ps worst (slow_cold, 105 C; limit 5
 | share of parts trimmed within +-3 mV, trim search replayed on 10,000 parts, model (raw spread of the front end only) | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
 | log10 of the bit error rate at +-50 mV, 800 Mb/s, mid-eye, 3 mV residual offset, model | at most -12 | -8180.8 | log10 | fast_hot | -25695 | -8180.8 | met on the schematic |
 | trim range each side over the raw offset sigma of 12 mismatch seeds (front end only), model | at least 3.3 | 4.0986 | sigma | slow_cold | 4.0986 | 11.272 | met on the schematic |
+| failures of the trim logic's bench on the routed netlist, Icarus with the kit's cell models | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset on the routed netlist, Icarus with the kit's cell models | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 Open items stay in `signoff/pending`, printed by CI: the trim step does not track the front end
 over corners, the model's raw offset spread covers the front end only, and a fuse_valid that

@@ -40,7 +40,7 @@ ports.
 | rst_n | in | asynchronous reset, active low, released through two flops |
 | trim_start | in | a rising edge starts the search (resynchronised by two flops) |
 | dout | in | the receiver's DOUT |
-| fuse_code[4:0], fuse_valid | in | the fused code; fuse_valid high drives it to the DAC and blocks the search |
+| fuse_code[4:0], fuse_valid | in | the fused code; fuse_valid high drives it to the DAC and keeps a search from starting (it must not rise during a search, which would run on and write code_out) |
 | dac_code[4:0], dac_search | out | to T4..T0 and SRCH |
 | code_out[4:0], done | out | the found code for the fuse writer, and its valid flag |
 
@@ -96,6 +96,7 @@ schematics); "min" and "max" are over every corner and condition that the row's 
 | bit error rate, log10 | +-50 mV, 800 Mb/s, mid-eye, 3 mV residual offset | | -15707 | -8181 | | / fast_hot | model |
 | trim yield | trim search replayed on 10,000 parts, within +-3 mV | 100 | 100 | | % | | model (raw spread of the front end only) |
 | trim logic, bench failures and unknowns after reset | Icarus, RTL | | 0 and 0 | | | | logic bench |
+| trim logic on the routed netlist, bench failures and unknowns after reset | Icarus, the kit's cell models, zero delay (run E, commit 7253221) | | 0 and 0 | | | | flow's netlist |
 | trim logic, timing slack | stock OpenROAD flow, slow and fast, 5 % derate, 800 MHz | 0.039 | | | ns | setup at slow | flow (routed, OpenRCX) |
 | trim logic, routing and DRC violations | | | 0 | | | | flow |
 
