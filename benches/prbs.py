@@ -9,7 +9,7 @@ period before edge k + 2.
 import argparse
 import sys
 
-LEAD = 16       # bits before the sequence: settling of the front end and the retiming flop
+PREAMBLE = 16       # bits before the sequence: settling of the front end and the retiming flop
 TRAIL = 4       # bits after it: the pipeline empties
 BITS = 127      # one PRBS7 period
 LATENCY = 2     # rising edges from the sampling edge of a bit to the one that DOUT is read before
@@ -29,8 +29,8 @@ def prbs7(count=BITS, state=0x7F):
 
 
 def pattern():
-    """The whole waveform's bits: a clock-like lead, the 127 bits, a trail."""
-    return [k % 2 for k in range(LEAD)] + prbs7() + [k % 2 for k in range(TRAIL)]
+    """The whole waveform's bits: a clock-like preamble, the 127 bits, a trail."""
+    return [k % 2 for k in range(PREAMBLE)] + prbs7() + [k % 2 for k in range(TRAIL)]
 
 
 def stimulus(rate):
@@ -108,11 +108,11 @@ def errors(path):
         raise RecordError(f"{path}: the clock swings only {high - low:.3g} V")
     edges = rising_edges(times, clock, (low + high) / 2)
     bits = pattern()
-    if len(edges) < LEAD + BITS + LATENCY:
+    if len(edges) < PREAMBLE + BITS + LATENCY:
         raise RecordError(f"{path}: {len(edges)} rising clock edges, fewer than the sequence needs")
     period = (edges[-1] - edges[0]) / (len(edges) - 1)
     wrong = 0
-    for k in range(LEAD, LEAD + BITS):
+    for k in range(PREAMBLE, PREAMBLE + BITS):
         level = (level_at(times, dout, edges[k + LATENCY] - period / 4) - low) / (high - low)
         wrong += not (level > 0.7 and bits[k] or level < 0.3 and not bits[k])
     return wrong

@@ -81,7 +81,7 @@ xlsd BLS BLS VSS VSS sg13_lv_nmos w=2u l=1u ng=1           $ 1/12.5 of an lshift
 xrtl RTAIL VDDL VSS VSS sg13_lv_nmos w=0.34u l=0.13u ng=1  $ the tail scaled as the input device
 xrin RMIR VREF RTAIL VSS sg13_lv_nmos w=0.5u l=1u ng=1
 * 8.9:1 mirror: 2.4 uA units at tt for the 6 um pair; at the pins the step from code -1 to 0 is
-* 1.3 mV at tt, 0.3 mV at slow_cold and 1.7 mV at fast_hot (dac_step, extracted core)
+* 1.3 mV at tt, 0.3 mV at slow_cold and 1.7 mV at fast_hot (dac_step, extracted core, run D)
 xrmd RMIR RMIR VDDL VDDL sg13_lv_pmos w=8u l=1u ng=6
 xrmo BTRIM RMIR VDDL VDDL sg13_lv_pmos w=0.9u l=1u ng=2
 * unit diode: the same device as a trim_dac unit

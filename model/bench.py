@@ -33,8 +33,8 @@ MOST_MOVE = 4e-3             # largest move of a null reading's centre between p
 OUTPUT_LEVEL = 0.25          # comparator outputs' common mode, share of VDDL, at their null reading
 SEEDS = range(1, 13)
 VCM = 1.2
-SETUP_LEADS = [400e-12] + [k * 20e-12 for k in range(15, -1, -1)]   # D before CLK, 300 to 0 ps
-PUSH_OUT = 1.1               # setup: the lead where the flop's clock-to-Q grows by 10 %
+SETUP_ADVANCES = [400e-12] + [k * 20e-12 for k in range(15, -1, -1)]   # D before CLK, 300 to 0 ps
+PUSH_OUT = 1.1               # setup: the advance where the flop's clock-to-Q grows by 10 %
 REPLAY_PARTS = 10000
 REPLAY_SEED = 1
 TRIMMED_LIMIT = 3e-3         # the specification's trimmed offset, each side
@@ -87,10 +87,9 @@ def pwl(times, values, edge=50e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def receiver(header, vdd, clock_start, inputs, input_times, codes=None, search=None, code_times=None,
-             input_edge=50e-12):
-    """Deck body: supplies, 50 ohm sources and clock, trim pins, the receiver and its loads."""
-    lines = [
+def supplied(header):
+    """The deck's first lines: models, netlists, the top level, the flop, supplies and IBIAS."""
+    return [
         ".include %s" % header,
         ".include %s" % os.environ["SIGNOFF_NETLIST"],
         top_level(),
@@ -99,6 +98,13 @@ def receiver(header, vdd, clock_start, inputs, input_times, codes=None, search=N
         "vvddh vddh 0 {vddh}",
         "vvddl vddl 0 {vdd}",
         "ibias vddh ibias 20u",
+    ]
+
+
+def receiver(header, vdd, clock_start, inputs, input_times, codes=None, search=None, code_times=None,
+             input_edge=50e-12):
+    """Deck body: supplies, 50 ohm sources and clock, trim pins, the receiver and its loads."""
+    lines = supplied(header) + [
         "vin vin 0 " + pwl(input_times, inputs, input_edge),
         "bsrcp srcp 0 v = {vcm} + v(vin)",
         "bsrcn srcn 0 v = {vcm} - v(vin)",
@@ -165,18 +171,11 @@ def need(values, names, source):
 
 # front end: gain, bandwidth and noise
 
-def front_end(header):
-    lines = [
-        ".include %s" % header,
-        ".include %s" % os.environ["SIGNOFF_NETLIST"],
-        top_level(),
-        flop(),
-        ".param vcm=%g" % VCM,
-        "vvddh vddh 0 {vddh}",
-        "vvddl vddl 0 {vdd}",
-        "ibias vddh ibias 20u",
-        "vsrcp srcp 0 dc {vcm} ac 0.5",
-        "vsrcn srcn 0 dc {vcm} ac -0.5",
+def held_receiver(header, sources):
+    """The receiver with its clock held low, code 0 and no search: the lines of a small-signal
+    or DC deck up to its analysis. sources: the two input sources, which reach the pins through
+    50 ohm each (srcp, srcn)."""
+    lines = supplied(header) + sources + [
         "rsrcp srcp padp 50",
         "rsrcn srcn padn 50",
         "vclk clksrc 0 0",
@@ -189,6 +188,13 @@ def front_end(header):
         "xdut padp padn vct ibias clk t0 t1 t2 t3 t4 srch rst_n dec dout vddh vddl 0 akara_slicer",
         "cdec dec 0 10f",
         "cdout dout 0 10f",
+    ]
+    return lines
+
+
+def front_end(header):
+    lines = held_receiver(header, ["vsrcp srcp 0 dc {vcm} ac 0.5", "vsrcn srcn 0 dc {vcm} ac -0.5"])
+    lines += [
         ".control",
         "ac dec 40 1meg 20g",
         "let gain = mag(v(xdut.lsp, xdut.lsn))/mag(v(padp, padn))",
@@ -357,24 +363,8 @@ def offset_seeds(header, gain):
         path = os.path.join(os.environ["SIGNOFF_DIR"], "header_seed%d.spice" % seed)
         with open(path, "w") as handle:
             handle.write(mismatch_header(header, seed))
-        lines = [
-            ".include %s" % path,
-            ".include %s" % os.environ["SIGNOFF_NETLIST"],
-            top_level(),
-            flop(),
-            ".param vcm=%g" % VCM,
-            "vvddh vddh 0 {vddh}",
-            "vvddl vddl 0 {vdd}",
-            "ibias vddh ibias 20u",
-            "vpadp padp 0 {vcm}",
-            "vpadn padn 0 {vcm}",
-            "vclk clk 0 0",
-        ]
-        lines += ["vt%d t%d 0 0" % (bit, bit) for bit in range(5)]
+        lines = held_receiver(path, ["vsrcp srcp 0 {vcm}", "vsrcn srcn 0 {vcm}"])
         lines += [
-            "vsrch srch 0 0",
-            "vrst rst_n 0 {vdd}",
-            "xdut padp padn vct ibias clk t0 t1 t2 t3 t4 srch rst_n dec dout vddh vddl 0 akara_slicer",
             # a tera-ohm shunt on every node: without it the operating point of seed 2 at
             # slow_cold fails (singular matrix at a node of the extracted core); with it the
             # split is the one that the transient operating point gave
@@ -397,15 +387,15 @@ def flop_setup(header, vdd):
     """Setup time of sg13g2_dfrbpq_1 at the corner, from the push-out of its clock-to-Q.
 
     The flop alone, its clock through 50 ohm as in the receiver; D toggles each cycle, one
-    rising and one falling D at each lead before the clock's rising edge, the leads falling.
-    Each D edge's setup is the first lead at which clock-to-Q exceeds PUSH_OUT times its value
-    at the first, long lead (or the flop misses the edge), interpolated linearly.
+    rising and one falling D at each advance before the clock's rising edge, the advances falling.
+    Each D edge's setup is the first advance at which clock-to-Q exceeds PUSH_OUT times its value
+    at the first, long advance (or the flop misses the edge), interpolated linearly.
     """
     clock_start = 1.5e-9
-    leads = [lead for lead in SETUP_LEADS for _ in range(2)] + [SETUP_LEADS[0]] * 2
-    edges = [clock_start + (k + 1) * BIT_TIME for k in range(len(leads))]
-    times = [0.0] + [edge - lead for edge, lead in zip(edges, leads)]
-    levels = [0.0] + [vdd * ((k + 1) % 2) for k in range(len(leads))]
+    advances = [advance for advance in SETUP_ADVANCES for _ in range(2)] + [SETUP_ADVANCES[0]] * 2
+    edges = [clock_start + (k + 1) * BIT_TIME for k in range(len(advances))]
+    times = [0.0] + [edge - advance for edge, advance in zip(edges, advances)]
+    levels = [0.0] + [vdd * ((k + 1) % 2) for k in range(len(advances))]
     lines = [
         ".include %s" % header,
         flop(),
@@ -429,23 +419,23 @@ def flop_setup(header, vdd):
     delays = need(values, ["tcq_%d" % index for index in range(len(edges) - 2)], "flop_setup")
     setups, points = [], []
     for direction in (0, 1):                       # rising D, falling D
-        pairs = list(zip(leads[direction::2][:-1], delays[direction::2]))
+        pairs = list(zip(advances[direction::2][:-1], delays[direction::2]))
         reference = pairs[0][1]
         if not 0 < reference < BIT_TIME / 2:
-            raise BenchError("flop_setup: clock-to-Q %g s at a long lead" % reference)
+            raise BenchError("flop_setup: clock-to-Q %g s at a long advance" % reference)
         limit = PUSH_OUT * reference
         setup = None
-        for (lead_good, delay_good), (lead, delay) in zip(pairs[:-1], pairs[1:]):
+        for (advance_good, delay_good), (advance, delay) in zip(pairs[:-1], pairs[1:]):
             if delay > limit:
                 if delay < BIT_TIME / 2:
-                    setup = lead + (lead_good - lead) * (delay - limit) / (delay - delay_good)
+                    setup = advance + (advance_good - advance) * (delay - limit) / (delay - delay_good)
                 else:
-                    setup = (lead + lead_good) / 2
+                    setup = (advance + advance_good) / 2
                 break
         if setup is None:
-            raise BenchError("flop_setup: no push-out down to a lead of %g s" % pairs[-1][0])
+            raise BenchError("flop_setup: no push-out down to an advance of %g s" % pairs[-1][0])
         setups.append(setup)
-        points += [{"lead": lead, "d_edge": direction, "tcq": delay} for lead, delay in pairs]
+        points += [{"advance": advance, "d_edge": direction, "tcq": delay} for advance, delay in pairs]
     return {"setup_rise": setups[0], "setup_fall": setups[1], "setup": max(setups), "points": points}
 
 

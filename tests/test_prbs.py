@@ -98,19 +98,19 @@ class Check(unittest.TestCase):
     def test_one_and_three_wrong(self):
         bits = prbs.pattern()
         one = list(bits)
-        one[prbs.LEAD + 40] ^= 1
+        one[prbs.PREAMBLE + 40] ^= 1
         record(self.path, one)
         self.assertEqual(prbs.errors(self.path), 1)
         three = list(bits)
-        for k in (prbs.LEAD, prbs.LEAD + 63, prbs.LEAD + 126):
+        for k in (prbs.PREAMBLE, prbs.PREAMBLE + 63, prbs.PREAMBLE + 126):
             three[k] ^= 1
         record(self.path, three)
         self.assertEqual(prbs.errors(self.path), 3)
 
     def test_errors_outside_the_sequence_are_not_counted(self):
         bits = list(prbs.pattern())
-        bits[prbs.LEAD - 1] ^= 1
-        bits[prbs.LEAD + 127] ^= 1
+        bits[prbs.PREAMBLE - 1] ^= 1
+        bits[prbs.PREAMBLE + 127] ^= 1
         record(self.path, bits)
         self.assertEqual(prbs.errors(self.path), 0)
 
@@ -126,7 +126,7 @@ class Check(unittest.TestCase):
 
     def test_check_prints_errors_and_bits_right(self):
         bits = list(prbs.pattern())
-        for k in (prbs.LEAD + 5, prbs.LEAD + 6, prbs.LEAD + 100):
+        for k in (prbs.PREAMBLE + 5, prbs.PREAMBLE + 6, prbs.PREAMBLE + 100):
             bits[k] ^= 1
         record(self.path, bits)
         printed = io.StringIO()

@@ -1,5 +1,5 @@
 * known loop with three unity crossings, the worst margin at the first: a dominant pole and a
-* lag-lead (pole 20 MHz, zero 60 MHz), plus a band-pass path (200 MHz, Q 1, gain 1.5) that lifts
+* pole-zero lag network (pole 20 MHz, zero 60 MHz), plus a band-pass path (200 MHz, Q 1, gain 1.5) that lifts
 * the gain above 1 again. T(s) = 50 (1 + s/2pi 60M) / ((1 + s/2pi 2.122M)(1 + s/2pi 20M)) + 1.5 BP(s):
 * falls through 1 at 42.4 MHz (58.8 deg), rises at 138.6 MHz (206.9), falls at 364.4 MHz (124.2)
 .param probe_v=1 probe_i=0
@@ -11,7 +11,7 @@ r2 probe_load 0 100k
 e1 a 0 probe_load 0 1
 ra a a1 1k
 ca a1 0 75p
-* lag-lead through an ideal buffer
+* the pole-zero lag network through an ideal buffer
 e2 a2 0 a1 0 1
 rl1 a2 b1 5305.165
 rl2 b1 m 2652.582

@@ -59,7 +59,7 @@ ports.
 | supply ramp time, VDDL up first | 1 | | | us |
 
 The clock samples at mid-eye: the front end delays the data by about 470 ps at tt (560 ps at
-slow_cold and 105 C), so the rising CLK edge should come that much after the middle of the bit
+slow_cold and 105 C; the delay deck's pins-to-latch crossing, schematic, first cut), so the rising CLK edge should come that much after the middle of the bit
 at the pins.
 
 ## Electrical characteristics
@@ -156,7 +156,8 @@ The tester trims each receiver once, with the part at room temperature and typic
    fuse-valid bit, and read dac_code back: it must equal the code written.
 8. Check the trimmed offset against its limit: with +3 mV differential at the pins (1.2 V common
    mode), DOUT must be 1 on every one of 256 clocks, and with -3 mV it must be 0 on every one. The
-   receiver's noise (about 0.2 mV rms) is more than ten times smaller than the margin, so a part
+   receiver's noise (0.18 mV rms at most, the noise row of run D, an estimate from .noise) is
+   more than ten times smaller than the margin, so a part
    that fails either read has an offset beyond +-3 mV. Reject it.
 
 The Python model replays this procedure (see below).
@@ -164,7 +165,7 @@ The Python model replays this procedure (see below).
 ## Area
 
 The drawn core, slicer_core (the latch, its trim DAC, substrate ties and guard ring), is
-3480 um2 in sign-off (`signoff run signoff/slicer_core.toml`, cell area from the layout built by
+3480 um2 in sign-off (`signoff run signoff/slicer_core.toml` in run D, cell area from the layout built by
 `layout/slicer_core.py`). The rest of the macro is not drawn yet. Its area is estimated from the
 schematics: each MOS as its width times its length plus 1.2 um of source and drain, times 1.5
 for wells and guard rings; each rppd as 1.5 times its width times its length plus 1 um of heads;

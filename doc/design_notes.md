@@ -157,6 +157,14 @@ followers' reverse conduction, with their body at VSS, pulls them back. With a 1
 tracks and the highest lv node stays at 0.99 to 1.03 V in either order. The datasheet asks for a
 VDDH ramp of 1 us or more when VDDL comes first; a 50 ns ramp with VDDH first stays at 1.32 V.
 
+**The trim step does not follow the front end over corners.** In run D's dac_step the step from
+code -1 to 0 is 0.31 mV at slow_cold, 1.30 mV at tt and 1.72 mV at fast_hot at the pins, while
+the replica was meant to hold it near 1.6 mV. The rows pass because the search runs at each
+corner, but a code found at one temperature moves the threshold differently at another. The
+suspected cause is the DAC's PMOS steering switches, whose drive falls as FN/FP fall during the
+integration and with the PMOS threshold at -40 C. Not fixed: NMOS steering, or a replica that
+follows the front end's gain, needs slicer_core redrawn. It stays open (trim_tracking).
+
 ## Logic
 
 **The trim search missed 800 MHz by 0.43 ns at the slow corner.** In the stock flow with the
