@@ -143,6 +143,8 @@ Runs
 - Run E: the same on 7253221, which adds the routed netlist's run of the logic bench to the
   flow's command bench: 20 min 4 s of wall time and 124 min 19 s of CPU, both configurations
   SIGNOFF PASS, every row of run D with the same figure.
+- Run F: the same on acae8cf (a review pass: names, the model bench's decks, notes): 19 min 38 s
+  of wall time and 123 min 6 s of CPU, both configurations SIGNOFF PASS, the same table as run E.
 - Run P: a copy of the delay bench with probes on FN, FP, OUTP and OUTN at the end of the reset
   phase before the falling decision (kept outside the project), at the 18 points of delay_20mv,
   on the schematic of the committed circuits with wire estimates from the drawn layout (22 fF on

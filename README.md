@@ -28,8 +28,8 @@ IBIAS ------> pa_bias: mirrors, switch levels, VREF, common-mode OTA on (LSP+LSN
 ## Results
 
 The table is the own `spec/table.md` of `signoff run signoff/slicer.toml` inside `bash .ci/run`,
-run E: commit 7253221 in a clean clone with an empty HOME, 20 min 4 s of wall time on 8 cores
-and 124 min 19 s of CPU (user and system of every child). Both configurations ended SIGNOFF
+run F: commit acae8cf in a clean clone with an empty HOME, 19 min 38 s of wall time on 8 cores
+and 123 min 6 s of CPU (user and system of every child); run E on 7253221 gave the same table. Both configurations ended SIGNOFF
 PASS. slicer_core (the comparator and trim DAC) is its extracted netlist in every bench and in
 the model's bench: Magic's extraction of the drawn layout, capacitance only, with the trim DAC's
 fingers merged (layout/merge_fingers.py). The other blocks are schematics with estimated wire
