@@ -8,6 +8,7 @@
 #   make layout           build/gds/slicer_core.gds from layout/slicer_core.py (the kit's PCells)
 #   make crossings        the corners' crossings and the power-up runs, outside CI [JOBS=4]
 #   make mc               the trim bench on 40 mismatch samples at slow_cold, outside CI [JOBS=2]
+#   make held             the held bench on 40 mismatch samples at slow_cold and fast_hot, outside CI [JOBS=2]
 #   make model-replay     the model bench at the three corners, then the trim search replayed on
 #                         100,000 parts a corner, outside CI [REPLAY_RUN=folder of an earlier run]
 #   make model-params     the model bench at tt, then benches/logic/comparator_params.svh from it
@@ -25,7 +26,7 @@ GENERATED := circuits/trim_dac.sp benches/prbs7_800.inc benches/prbs7_1g25.inc
 
 include logic/logic.mk
 
-.PHONY: all test signoff check sim clean layout extract crossings mc model-replay model-params review review-r1 review-r2 review-r3 review-r4 review-r5 review-cm
+.PHONY: all test signoff check sim clean layout extract crossings mc held model-replay model-params review review-r1 review-r2 review-r3 review-r4 review-r5 review-cm
 
 all: logic $(GENERATED) layout extract
 
@@ -81,6 +82,12 @@ crossings: all
 # trim bench, in build/mc/spec/table.md; each sample's figures in build/mc/spec/values.csv
 mc: all
 	$(SIGNOFF) sim signoff/slicer.toml trim --corner slow_cold --samples 40 $(if $(JOBS),-j $(JOBS)) --out build/mc
+
+# offset_held and held_same_draw on 40 samples (seeds 1 to 40) at slow_cold and fast_hot (ss's and
+# ff's process, trimmed at 27 C and read at both ends), outside CI: build/held/mc/spec/table.md,
+# each sample's figures in build/held/mc/spec/values.csv and its run's log
+held: all
+	$(SIGNOFF) sim signoff/slicer.toml held --corner slow_cold,fast_hot --samples 40 $(if $(JOBS),-j $(JOBS)) --out build/held/mc
 
 # the trim search replayed on 100,000 parts a corner, outside CI: the model bench at the three
 # corners into build/model-replay (or the fits of REPLAY_RUN, an earlier signoff sim run of it)
