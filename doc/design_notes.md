@@ -160,10 +160,67 @@ VDDH ramp of 1 us or more when VDDL comes first; a 50 ns ramp with VDDH first st
 **The trim step does not follow the front end over corners.** In run D's dac_step the step from
 code -1 to 0 is 0.31 mV at slow_cold, 1.30 mV at tt and 1.72 mV at fast_hot at the pins, while
 the replica was meant to hold it near 1.6 mV. The rows pass because the search runs at each
-corner, but a code found at one temperature moves the threshold differently at another. The
-suspected cause is the DAC's PMOS steering switches, whose drive falls as FN/FP fall during the
-integration and with the PMOS threshold at -40 C. Not fixed: NMOS steering, or a replica that
-follows the front end's gain, needs slicer_core redrawn. It stays open (trim_tracking).
+corner, but a part trimmed once at 27 C, as the datasheet's procedure does, is off at the
+temperature ends. It stays open (trim_tracking); the next four entries are its causes and the
+attempts so far.
+
+**The DAC's PMOS path delivers a quarter to a half of its charge.** The dac_charge bench
+(schematic of the committed core, code 0, zero input at 1.2 V) integrates each bit's current
+into FN or FP from the clock edge to the decision and divides it by its sink's current over the
+same time. The share is 0.36 to 0.47 at tt, 0.21 to 0.25 at slow_cold, 0.44 to 0.57 at ss with
+bcs passives and 0.45 to 0.64 at fast_hot (bits 4 to 0; the smaller bits lose more to their
+nodes' wiring). At the decision FN and FP are at 0.62 to 0.64 V at slow_cold, so the clock and
+steering PMOS have V_SG of 0.649 and 0.640 V against thresholds of 0.632 and 0.637 V (bit 3):
+they are at the edge of conduction, while the sink is saturated (V_DS 0.44 V). At fast_hot the
+same devices have 0.73 and 0.70 V against 0.39 V. The step therefore falls at cold and at ss
+beyond what the first stage explains, which is the cause that the plan suspected.
+
+**An NMOS unit path did not hold its charge either (three attempts, schematic).** The unit
+path was rebuilt in NMOS and the step read by dac_step at tt, slow_cold, fast_hot and at each
+process at 27 C, 1.2/3.3 V (copies of trim_dac.py outside the project, since they failed).
+(1) The plan's path, an NMOS clock switch and NMOS steering with a PMOS dump to VDDL: node a sat
+at VDDL in reset and node b at VDDL - V_T, so the sink spent most of the integration pulling
+them down, and once FN fell below VDDL - V_T the twins' nodes shared their charge into FN and
+FP. The code -1 and code 0 thresholds were the same at tt (step -0.01 mV, mean step 0.39 mV),
+the step was near zero at slow_cold, and the decision took 288 ps at tt instead of 198 ps.
+(2) An NMOS dump (drain VDDL, gate CLKB) held node a at its integration level; the steering
+still conducted only about 100 ps after the clock, while node b fell from its reset level.
+(3) Clocked steering with no series switch: the sink, an NMOS dump and two NMOS steering
+switches, all three the same size with their gates at VDDL when on, the steering gates driven
+by CLK through transmission gates selected by the code. The charges became binary (0.269,
+0.546, 1.098, 2.240 and 4.471 fC at tt, 0.70 of the sink's charge) and the decision took 175
+ps. But node b sits at VDDL minus the NMOS V_GS, 0.84 V at fast_hot (1.32 V, ff, 105 C), and FN
+and FP fall below it before the decision (0.73 V at 152 ps), so the steering stops and b follows
+FN. At fast_hot the code -1 threshold came 2.3 mV below code 0's (not monotonic) and the search
+half step was -0.42 steps, and at tt the mid-scale step was half the mean step. The next
+attempt needs the steering gates' high level held so that b stays near 0.35 V at every corner
+(a replica of the unit path setting that level, with a follower and a decoupling capacitor),
+and slicer_core redrawn for it. The committed DAC keeps its PMOS path.
+
+**A g_m replica did not make the step follow temperature.** With attempt (3), the trim unit
+was set by a twelfth of the comparator's input pair at VREF and VREF - 60 mV on a copy of its
+tail, with the difference of its drain currents mirrored into the unit diode, instead of one
+device's current. The unit current came out 1.40, 1.38 and 1.27 uA at tt and -40 C / 1.08 V,
+27 C / 1.2 V and 105 C / 1.32 V, and the mean step 0.68, 1.09 and 1.41 mV at the pins, the same
+ratios as with the one-device copy (1.26, 2.15, 2.77 mV). With the front end's gain from fe_ac
+(7.29, 6.55, 5.82), the unit current over the step at the latch inputs is 1.46, 1 and 0.80 of
+its 27 C value: the comparator's sensitivity to a differential charge follows the carrier
+mobility, not the static g_m of its pair, so a static replica of either kind cannot follow it.
+For a step that holds at the pins the unit current would have to go as 1.62, 1 and 0.71 at tt.
+
+**The raw offset's drift comes from the comparator's own devices.** review/drift_groups.py
+switches the kit's mismatch off (mm_ok=0) on every device but one group and reads the offset at
+code 0 at ff's process at 27 C, 1.2/3.3 V and at fast_hot, on seeds 1 to 4 (schematic of
+6ebb241; offsets less the no-mismatch offset, -0.83 and -2.27 mV). The rms of the per-seed drift
+from 27 C to 105 C is 3.8 mV with every group on, 2.4 mV from the first stage's devices other
+than the pair (tail, series switches, precharge, equaliser and control pair), 2.9 mV from the
+intermediate stage, the latch and srbuf, 1.4 mV from the front end, 1.2 mV from the input pair
+and 0.2 mV from the DAC. The comparator's share is divided by the first stage's gain, which
+falls at 105 C and 1.32 V, and the front end's share moves with its gain (6.28 to 5.53). So the
+drift budget of 0.8 mV needs a first stage whose gain holds over temperature and supply, or
+more front-end gain. The groups' numbers come from four seeds and 0.05 mV readings, so they
+rank the causes rather than size them. Not fixed here; the held-offset rows (offset_held,
+run on the extracted core) show what a part trimmed at 27 C does at both ends.
 
 ## Logic
 
