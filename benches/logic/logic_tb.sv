@@ -4,9 +4,9 @@
 // A reference model of the specified search runs beside the DUT clock for clock, from the inputs
 // that the DUT sees on each edge and the DOUT samples that it takes, and after every edge the
 // four outputs must equal the model's; each counted sample must come from a decision made at the
-// code then on the pins. Each case also checks its result against a prediction made here from
-// the parameters: the code where the half-step trip point crosses zero, saturated at 15 or -16;
-// a forced tie's trial bit; the counted ones under noise.
+// search's own code with its half step, never at a fused code. Each case also checks its result
+// against a prediction made here from the parameters: the code where the half-step trip point
+// crosses zero, saturated at 15 or -16; a forced tie's trial bit; the counted ones under noise.
 //
 // Plusargs: +reset_test runs the reset test instead, which asserts rst_n at seeded random points
 // of searches and counts unknown outputs from the first reset on ("reset_unknowns = N");
@@ -124,6 +124,8 @@ module logic_tb;
     int         model_bit_ones [5];    // ones counted a trial bit, MSB first
     int         model_start_clock = 0; // edge of the last search start
     int         model_searches = 0;    // searches started
+    bit         model_fuse_seen;       // fuse_valid on the previous edge
+    int         model_stops    = 0;    // searches stopped by fuse_valid
     int         mixed_bits = 0;      // trial bits with 1 to 15 ones
     int         tie_bits   = 0;      // trial bits with 7 or 8 ones
 
@@ -131,11 +133,8 @@ module logic_tb;
     logic       edge_rst_n, edge_start, edge_fuse_valid, edge_dout;
     logic [4:0] edge_fuse_code;
     logic [5:0] edge_tag;
-    logic [4:0] seen_code   = 5'd0;
-    logic       seen_search = 1'b0;
     bit         reset_fell  = 1'b0;  // rst_n fell since the last step
     bit         armed       = 1'b0;  // a reset has asserted
-    bit         tag_check   = 1'b1;  // counted samples checked against the code on the pins
 
     // forced decisions
     int          force_mode    = FORCE_NONE;
@@ -148,6 +147,7 @@ module logic_tb;
         model_reset_sync = 2'b00;
         model_start_sync = 2'b00;
         model_start_q    = 1'b0;
+        model_fuse_seen  = 1'b0;
         model_code_ob    = 16;
         model_bit        = -1;
         model_timer      = 0;
@@ -158,7 +158,7 @@ module logic_tb;
     endtask
 
     task automatic model_step();
-        bit core_running, search_start, search_rise;
+        bit core_running, search_start, search_rise, fuse_stop;
         if (reset_fell || edge_rst_n !== 1'b1) begin
             // asynchronous reset, on this edge or since it
             reset_fell = 1'b0;
@@ -170,10 +170,15 @@ module logic_tb;
         model_reset_sync = {model_reset_sync[0], 1'b1};
         if (!core_running)
             return;
-        search_start     = model_start_sync[1] && !edge_fuse_valid;
+        // fuse_valid on the previous edge holds the start, and stops a running search unless
+        // this edge decides a trial bit: then the bit is decided, and a fuse_valid still high
+        // stops the search on the next edge
+        search_start     = model_start_sync[1] && !model_fuse_seen;
         search_rise      = search_start && !model_start_q;
+        fuse_stop        = model_fuse_seen && model_timer < SETTLE + 15;
         model_start_sync = {model_start_sync[0], edge_start};
         model_start_q    = search_start;
+        model_fuse_seen  = edge_fuse_valid;
         if (search_rise) begin
             // a rising start (re)starts the search: code 0, sign bit on trial
             model_code_ob     = 16;
@@ -186,15 +191,20 @@ module logic_tb;
             model_searches++;
             for (int i = 0; i < 5; i++)
                 model_bit_ones[i] = 0;
+        end else if (model_search && fuse_stop) begin
+            // stopped: no result, done still low, the code back to the last result
+            model_bit     = -1;
+            model_search  = 1'b0;
+            model_code_ob = model_result + 16;
+            model_stops++;
         end else if (model_search) begin
             if (model_timer >= SETTLE) begin
                 // counted sample: x is no one
                 if (edge_dout === 1'b1)
                     model_ones++;
-                check(!tag_check || edge_tag === {seen_code, seen_search},
-                      $sformatf("sample at code %0d search %b from a decision at code %0d %b",
-                                $signed(seen_code), seen_search, $signed(edge_tag[5:1]),
-                                edge_tag[0]));
+                check(edge_tag === {5'(model_code_ob - 16), 1'b1},
+                      $sformatf("sample at code %0d from a decision at code %0d search %b",
+                                model_code_ob - 16, $signed(edge_tag[5:1]), edge_tag[0]));
             end
             if (model_timer < SETTLE + 15) begin
                 model_timer++;
@@ -237,8 +247,6 @@ module logic_tb;
             reset_unknowns += $isunknown(dac_code) + $isunknown(dac_search)
                               + $isunknown(code_out) + $isunknown(done);
         end
-        seen_code   = dac_code;
-        seen_search = dac_search;
     endtask
 
     // the decision made on the next edge reaches the DUT two edges after it
@@ -523,29 +531,6 @@ module logic_tb;
               && int'($signed(dac_code)) == result,
               "after fuse_valid the search's result is not back on the DAC");
 
-        // fuse_valid raised in a search: the fused code on the DAC at once, no half step. The
-        // search goes on counting decisions at the fused code, which nothing specifies, so its
-        // samples go unchecked and reset ends it before its result.
-        case_name = "fuse in a search";
-        @(negedge clk);
-        offset_uv  = -3 * STEP_UV;
-        trim_start = 1'b1;
-        @(negedge clk);
-        trim_start = 1'b0;
-        wait_clocks(START_EDGES + 2 * BIT_CLOCKS);
-        fuse_code  = 5'b01011;
-        fuse_valid = 1'b1;
-        tag_check  = 1'b0;
-        #1;
-        check(dac_code === 5'b01011 && dac_search === 1'b0,
-              $sformatf("fuse_valid in a search: dac_code %b search %b", dac_code, dac_search));
-        wait_clocks(BIT_CLOCKS);
-        reset_pulse(2);
-        tag_check  = 1'b1;
-        @(negedge clk);
-        fuse_valid = 1'b0;
-        searches   = model_searches;
-
         // a fused part from reset on: no search at all
         case_name = "fuse from reset";
         @(negedge clk);
@@ -567,6 +552,163 @@ module logic_tb;
         fuse_valid = 1'b0;
         fuse_code  = 5'd0;
         wait_clocks(2);
+    endtask
+
+    // fuse_valid first sampled on each edge from the one before a search's start edge (no
+    // search) to the one after its result: the fused code on the DAC at once, without the half
+    // step; the search stopped on the next edge or the one after with done low and code_out as
+    // before it, unless its LSB is decided on the next; once fuse_valid falls, the DAC back on
+    // code_out and a search runs again
+    task automatic fuse_stop_cases();
+        int keep, offset, start_edge, rise_edge, searches, stops;
+        logic [4:0] fused;
+        case_name = "fuse in a search";
+        noise_on  = 1'b0;
+        for (int r = -1; r <= SEARCH_CLOCKS + 1; r++) begin
+            // a result to keep, and a search towards another code
+            run_search((r % 23 - 11) * STEP_UV + STEP_UV / 7, 1'b0, 1'b1);
+            keep     = int'($signed(code_out));
+            offset   = (10 - (r + 21) % 21) * STEP_UV - STEP_UV / 5;
+            fused    = 5'(r * 13 + 7);
+            searches = model_searches;
+            stops    = model_stops;
+            @(negedge clk);
+            offset_uv  = offset;
+            trim_start = 1'b1;
+            start_edge = clocks + START_EDGES;
+            rise_edge  = start_edge + r;
+            @(negedge clk);
+            trim_start = 1'b0;
+            while (clocks + 1 < rise_edge)
+                @(negedge clk);
+            fuse_code  = fused;
+            fuse_valid = 1'b1;
+            #1;
+            check(dac_code === fused && dac_search === 1'b0,
+                  $sformatf("fuse_valid %0d edges into a search: dac_code %b search %b, not %b 0",
+                            r, dac_code, dac_search, fused));
+            // past the edge of the search's result
+            wait_clocks(SEARCH_CLOCKS + 4);
+            check(!$isunknown({dac_code, dac_search, code_out, done}),
+                  $sformatf("fuse_valid %0d edges into a search: unknown outputs", r));
+            check(dac_code === fused && dac_search === 1'b0 && !model_search,
+                  $sformatf("fuse_valid %0d edges into a search: dac_code %b search %b, running %b",
+                            r, dac_code, dac_search, model_search));
+            if (r < 0)
+                check(model_searches == searches && done === 1'b1
+                      && int'($signed(code_out)) == keep,
+                      $sformatf({"fuse_valid on the edge before the start: %0d searches, ",
+                                 "code_out %0d done %b"}, model_searches - searches,
+                                $signed(code_out), done));
+            else if (r + 1 < SEARCH_CLOCKS)
+                check(model_searches == searches + 1 && model_stops == stops + 1
+                      && done === 1'b0 && int'($signed(code_out)) == keep,
+                      $sformatf({"fuse_valid %0d edges into a search: %0d stops, code_out %0d ",
+                                 "done %b, not %0d 0"}, r, model_stops - stops,
+                                $signed(code_out), done, keep));
+            else begin
+                // the LSB decided on the edge after the first that samples fuse_valid, or before
+                check(model_searches == searches + 1 && model_stops == stops && done === 1'b1,
+                      $sformatf("fuse_valid %0d edges into a search: %0d stops, done %b", r,
+                                model_stops - stops, done));
+                check_clean_result(offset, int'($signed(code_out)));
+            end
+            @(negedge clk);
+            fuse_valid = 1'b0;
+            wait_clocks(2);
+            check(dac_code === code_out && dac_search === 1'b0
+                  && done === (r < 0 || r + 1 >= SEARCH_CLOCKS),
+                  $sformatf({"fuse_valid %0d edges into a search, then low: dac_code %b ",
+                             "search %b done %b"}, r, dac_code, dac_search, done));
+        end
+
+        // fuse_valid for one edge, at each edge of a search: stopped on the next edge, unless
+        // that edge decides a bit; then the search goes on, the samples at the fused code
+        // among those dropped after the code changes
+        case_name = "fuse for one edge";
+        for (int r = 0; r <= SEARCH_CLOCKS; r++) begin
+            run_search((r % 19 - 9) * STEP_UV - STEP_UV / 9, 1'b0, 1'b1);
+            keep     = int'($signed(code_out));
+            offset   = (8 - r % 17) * STEP_UV + STEP_UV / 3;
+            searches = model_searches;
+            stops    = model_stops;
+            @(negedge clk);
+            offset_uv  = offset;
+            trim_start = 1'b1;
+            start_edge = clocks + START_EDGES;
+            rise_edge  = start_edge + r;
+            @(negedge clk);
+            trim_start = 1'b0;
+            while (clocks + 1 < rise_edge)
+                @(negedge clk);
+            fuse_code  = 5'(r * 7 + 3);
+            fuse_valid = 1'b1;
+            @(negedge clk);
+            fuse_valid = 1'b0;
+            wait_clocks(SEARCH_CLOCKS + 4);
+            if ((r + 1) % BIT_CLOCKS != 0 && r < SEARCH_CLOCKS)
+                check(model_stops == stops + 1 && done === 1'b0
+                      && int'($signed(code_out)) == keep && dac_code === code_out
+                      && dac_search === 1'b0,
+                      $sformatf({"fuse_valid for one edge, %0d into a search: %0d stops, ",
+                                 "code_out %0d done %b, not %0d 0"}, r, model_stops - stops,
+                                $signed(code_out), done, keep));
+            else begin
+                check(model_stops == stops && done === 1'b1 && dac_code === code_out,
+                      $sformatf("fuse_valid for one edge, %0d into a search: %0d stops, done %b",
+                                r, model_stops - stops, done));
+                check_clean_result(offset, int'($signed(code_out)));
+            end
+        end
+
+        // trim_start held as fuse_valid falls: a search starts on the next edge
+        case_name = "start held as fuse_valid falls";
+        @(negedge clk);
+        offset     = 7 * STEP_UV - 100;
+        offset_uv  = offset;
+        fuse_code  = 5'b00111;
+        fuse_valid = 1'b1;
+        trim_start = 1'b1;
+        wait_clocks(8);
+        searches   = model_searches;
+        stops      = model_stops;
+        start_edge = clocks + 2;
+        fuse_valid = 1'b0;
+        wait_clocks(SEARCH_CLOCKS + 4);
+        check(model_searches == searches + 1 && model_start_clock == start_edge
+              && model_stops == stops && done === 1'b1,
+              $sformatf("start held as fuse_valid falls: %0d searches, %0d stops, done %b",
+                        model_searches - searches, model_stops - stops, done));
+        check_clean_result(offset, int'($signed(code_out)));
+        trim_start = 1'b0;
+
+        // fuse_valid for one edge in a search, the one before a second start's: the search
+        // stopped, and the start held as under any fuse_valid
+        case_name = "fuse pulse before a start";
+        keep = int'($signed(code_out));
+        @(negedge clk);
+        offset_uv  = 9 * STEP_UV;
+        trim_start = 1'b1;
+        @(negedge clk);
+        trim_start = 1'b0;
+        wait_clocks(2 * BIT_CLOCKS);
+        searches   = model_searches;
+        stops      = model_stops;
+        trim_start = 1'b1;
+        @(negedge clk);
+        trim_start = 1'b0;
+        fuse_valid = 1'b1;
+        @(negedge clk);
+        fuse_valid = 1'b0;
+        wait_clocks(SEARCH_CLOCKS + 4);
+        check(model_searches == searches && model_stops == stops + 1 && done === 1'b0
+              && int'($signed(code_out)) == keep && dac_code === code_out,
+              $sformatf("fuse pulse before a start: %0d searches, %0d stops, done %b",
+                        model_searches - searches, model_stops - stops, done));
+
+        // and once more a search after the last
+        case_name = "fuse in a search";
+        run_search(-5 * STEP_UV, 1'b0, 1'b1);
     endtask
 
     // the next start on a given edge from the last search's result edge (0: that edge)
@@ -772,15 +914,16 @@ module logic_tb;
             else
                 $display("note: the cases with DOUT at x are left out (+no_unknown_dout)");
             fuse_cases();
+            fuse_stop_cases();
             back_to_back_cases();
             restart_cases();
             level_cases();
             reset_cases();
             noise_cases();
             wait_clocks(4);
-            $display({"logic_tb: SETTLE %0d, %0d checks, %0d searches, %0d trial bits of mixed ",
-                      "decisions, %0d near a tie, %0d failed"},
-                     SETTLE, checks, model_searches, mixed_bits, tie_bits, failures);
+            $display({"logic_tb: SETTLE %0d, %0d checks, %0d searches, %0d stopped by fuse_valid, ",
+                      "%0d trial bits of mixed decisions, %0d near a tie, %0d failed"},
+                     SETTLE, checks, model_searches, model_stops, mixed_bits, tie_bits, failures);
             $display("failures = %0d", failures);
         end
         $finish;
