@@ -117,19 +117,37 @@ named here are listed below the table.
      - high
      - None yet. The rows trim at each corner, as the specification's offset row does, and hold. The likely cause is the DAC's PMOS steering switches, whose drive falls with FN/FP during integration and with the PMOS threshold at -40 C; NMOS steering, or a replica that follows the front end's gain, is the next step.
      - dac_step at three corners (run C); the model's DAC readings (model bench); pending item trim_tracking
-     - Open.
+     - Open after three attempts (S1 below and the design notes); trim_tracking stays pending.
    * - E3
      - fuse_valid rising during a search: the search runs on, counts decisions made at the fused code, and writes a result that did not come from trimming to code_out with done.
      - low
-     - None yet; fuse_valid is a static fuse bit in the product. The logic bench checks the DAC side of the case only.
-     - the logic bench (row logic_bench); pending item logic_fuse_mid_search
-     - Open.
+     - A flop holds fuse_valid from the previous edge and stops the search on an edge that decides no bit (a bit decided on that edge is kept, and a stop on the LSB's edge ends the search with its result); done stays low, code_out keeps its value and the code returns to the last result. The same flop holds back a start, so a start and a stop never share an edge.
+     - the logic bench's fuse cases (fuse_valid raised at every edge of a search, held or for one edge), on the RTL (row logic_bench) and on the routed netlist (row logic_gate_level)
+     - Closed. Logic bench: 266,650 checks, 185 searches stopped, 0 failures; gate level 262,385 checks, 0 failures, 0 unknowns; flow 0 violations, worst slack 30.7 ps (was 39.4). Before the fix the same cases gave 31,504 failures.
    * - E4
      - The model's raw offset spread is the front end's DC offset over 12 mismatch seeds (1.39, 1.13, 1.64 mV), narrower than the trim bench's transistor figure (2.09, 1.69, 4.15 mV over 8 samples), so the model's trim yield and range in sigmas read optimistic.
      - medium
      - Said in the rows' descriptions and the datasheet. Reading the comparator's offset on each seed would cost 100 to 190 s of CPU a corner.
      - the model bench; pending item model_raw_spread
      - Open. With the trim bench's sigma the range at slow_cold is 3.4 sigma.
+   * - S1
+     - NMOS steering alone leaves the PMOS clock switch in each unit's path, sub-threshold at slow_cold, so the step falls further there.
+     - high
+     - Cause measured first: each bit's charge into FN/FP up to the decision, over its sink's charge, is 0.36 to 0.47 at tt, 0.21 to 0.25 at slow_cold, 0.44 to 0.57 at ss with bcs passives and 0.45 to 0.64 at fast_hot; at slow_cold the clock and steering PMOS sit at V_SG 0.649 / 0.640 V against thresholds of 0.632 / 0.637 V at the decision. Three NMOS unit paths were simulated (the plan's path with a PMOS dump, an NMOS dump, clocked NMOS steering without a series switch). The third delivers binary charges (0.70 of the sink's) but its node b sits at 0.84 V at fast_hot, above FN/FP at the decision, so the step is not monotonic there. Not adopted; the committed DAC keeps its PMOS path.
+     - the dac_charge bench (schematic) at tt, slow_cold, ss_bcs and fast_hot; dac_step at seven points for each attempt (schematic); rows dac_step_mid, dac_step_mean, dac_range
+     - Open. The next attempt holds the steering gates' high level so that node b stays near 0.35 V at every corner, and needs slicer_core redrawn.
+   * - S2
+     - A +-15 % step-tracking budget cannot hold +-3 mV after one trim; the budget is set in millivolts (residual 1.0, tracking 1.2 at 3.3 sigma, own drift 0.8 mV; step change at most 8 % over temperature and supply at each process; step 1.3 to 2.0 mV).
+     - high
+     - Not met. The step changes far more than 8 % over temperature with either the committed replica or a g_m replica of the first stage (mean step 0.68 / 1.09 / 1.41 mV at tt -40 / 27 / 105 C with the latter): the comparator's sensitivity to a differential charge follows the carrier mobility, not its pair's static g_m. The raw offset drifts by 3.8 mV rms from 27 C to fast_hot (four seeds, schematic), mostly through the comparator's devices other than its input pair (review/drift_groups.py). offset_held measures what a part trimmed once does.
+     - dac_step at each process at 27 C and at its own point (run T); rows offset_held and held_same_draw (4 samples a corner in CI; make held, 40 samples at ss's and ff's process); review/drift_groups.py; the model's held replay
+     - RUN_G_HELD
+   * - S4
+     - The new rows add 170 to 295 CPU-minutes to CI; a drawn front end lists every finger.
+     - medium
+     - One held sample timed at slow_cold first (about 110 s of CPU, against 200 s for a trim run), four samples a corner in CI, 40 in ``make held``; the held bench reads the ends by bisection in the deck, with the logic in the loop at 27 C only.
+     - ``.ci/run``'s printed wall and CPU time (run G)
+     - RUN_G_TIME
 
 Runs
 ----
