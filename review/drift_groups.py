@@ -98,6 +98,7 @@ def config(group, samples):
 [[bench]]
 name = "raw0"
 deck = "build/drift/benches/raw0.sp"
+as_printed = ["offset0_mv"]
 
 [[spec]]
 name = "raw0"
