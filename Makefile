@@ -9,6 +9,7 @@
 #   make crossings        the corners' crossings and the power-up runs, outside CI [JOBS=4]
 #   make mc               the trim bench on 40 mismatch samples at slow_cold, outside CI [JOBS=2]
 #   make held             the held bench on 40 mismatch samples at slow_cold and fast_hot, outside CI [JOBS=2]
+#   make steps            dac_step and fe_ac at each process at 27 C and at its temperature ends, outside CI [JOBS=2]
 #   make model-replay     the model bench at the three corners, then the trim search replayed on
 #                         100,000 parts a corner, outside CI [REPLAY_RUN=folder of an earlier run]
 #   make model-params     the model bench at tt, then benches/logic/comparator_params.svh from it
@@ -26,7 +27,7 @@ GENERATED := circuits/trim_dac.sp benches/prbs7_800.inc benches/prbs7_1g25.inc
 
 include logic/logic.mk
 
-.PHONY: all test signoff check sim clean layout extract crossings mc held model-replay model-params review review-r1 review-r2 review-r3 review-r4 review-r5 review-cm
+.PHONY: all test signoff check sim clean layout extract crossings mc held steps model-replay model-params review review-r1 review-r2 review-r3 review-r4 review-r5 review-cm
 
 all: logic $(GENERATED) layout extract
 
@@ -88,6 +89,14 @@ mc: all
 # each sample's figures in build/held/mc/spec/values.csv and its run's log
 held: all
 	$(SIGNOFF) sim signoff/slicer.toml held --corner slow_cold,fast_hot --samples 40 $(if $(JOBS),-j $(JOBS)) --out build/held/mc
+
+# the trim DAC's step and the front end's gain at seven points (review/steps.toml): ss at 27 and
+# -40 C, tt at -40, 27 and 105 C, ff at 27 and 105 C, each end with its supplies, outside CI:
+# build/steps/spec/table.md and build/steps/spec/values.csv
+STEP_POINTS := tt,ttcold,tthot,ss27,slow_cold,ff27,fast_hot
+
+steps: all
+	$(SIGNOFF) sim review/steps.toml dac_step fe_ac --corner $(STEP_POINTS) $(if $(JOBS),-j $(JOBS)) --out build/steps
 
 # the trim search replayed on 100,000 parts a corner, outside CI: the model bench at the three
 # corners into build/model-replay (or the fits of REPLAY_RUN, an earlier signoff sim run of it)

@@ -613,6 +613,8 @@ def comparator(xc, y0, links):
         reach("tail", 0, row.ys)
         row.dummy(dl, reach=(xc - VSS_X,))
         row.dummy(dr, reach=(xc + VSS_X,))
+        for x in (-VSS_X, VSS_X):    # the dummies' straps onto the VSS spine, else they float
+            via(V2, xc + x, row.yg)
         reach("VSS", -VSS_X, row.yg)
         reach("VSS", VSS_X, row.yg)
         y = next_row_y0(row.top, g_levels=2)

@@ -235,6 +235,25 @@ PDR proved the new logic equal to the old at slicer_ctrl's pins for SETTLE 3 and
 proof outside the project); the logic bench passes on both. The flow now closes with 39 ps of
 setup slack at the slow corner.
 
+**fuse_valid rising during a search was not handled.** The search ran on, counted decisions made
+at the fused code (slicer_ctrl switches the DAC to the fuse as soon as fuse_valid is high), and
+wrote a result that did not come from trimming into code_out with done high. The logic bench's
+new fuse cases (fuse_valid raised at every edge of a search, held or for one edge) gave 31,504
+failures on that logic. A flop now holds fuse_valid from the previous edge and stops the search
+on an edge that decides no bit; done stays low and code_out keeps its value. The same cases give
+0 failures on the RTL (266,650 checks) and on the routed netlist (262,385 checks, no unknowns).
+
+**The stop's first version took dout's path.** With the stop written into the verdict's logic,
+synthesis merged it into the gates between dout and the verdict's register, and the flow's setup
+slack at the slow corner fell to -145 ps. The verdict's last gate is now a module of its own
+(trim_verdict, kept by synthesis) and the stop is read from three registers off dout's paths;
+the slack is 30.7 ps (39.4 ps before the stop).
+
+**The stop's first version added a register.** It kept the result's select in a register of its
+own ('taken'), which took the clock tree past the 56 sinks at which the flow had closed (clusters
+of 8 under Liberty's fanout limit of 8). done holds the same after a search and serves as the
+select instead, so the count stays at 56.
+
 ## Model
 
 **The DAC's step read at a fixed instant was wrong.** Reading the first stage's FN - FP split at
@@ -248,6 +267,18 @@ singular matrix; a 1 Tohm shunt from every node to ground gives it, and the same
 ngspice's transient fallback.
 
 ## Benches and tools
+
+**The held bench could not run the trim logic twice.** Its first version ran the logic in
+Icarus in each of its four transients (trim at 27 C, then each end, then 27 C again); d_cosim
+restarts its model at each analysis, and libvvp cannot be restarted in one process, so the
+second transient stopped the run. The logic now runs in the first transient only; the fused
+code passes to the others by alterparam and sources hold it on T with SRCH low, as slicer_ctrl
+does with fuse_valid high. reset keeps the mismatch draw: the raw offset read again in the
+fourth transient is the first one's (row held_same_draw).
+
+**The held bench had no operating point at -40 C.** At 1.08 V and -40 C the operating point of
+the extracted core stopped on a singular matrix: the drawn core's dummies are a net of their
+own with no DC path. A 1 Tohm shunt from every node (rshunt) gives it, as in the model bench.
 
 **The clock sampled before mid-eye.** The benches first clocked 250 ps after the middle of each
 bit at the pins, a guess at the front end's delay. The delay deck measures 471 ps from the pins'
