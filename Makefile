@@ -10,6 +10,7 @@
 #   make mc               the trim bench on 40 mismatch samples at slow_cold, outside CI [JOBS=2]
 #   make held             the held bench on 40 mismatch samples at slow_cold and fast_hot, outside CI [JOBS=2]
 #   make steps            dac_step and fe_ac at each process at 27 C and at its temperature ends, outside CI [JOBS=2]
+#   make front-delay      the front end's delay, pins to latch inputs, for the clock placement, outside CI [JOBS=2]
 #   make model-replay     the model bench at the three corners, then the trim search replayed on
 #                         100,000 parts a corner, outside CI [REPLAY_RUN=folder of an earlier run]
 #   make model-params     the model bench at tt, then benches/logic/comparator_params.svh from it
@@ -27,7 +28,7 @@ GENERATED := circuits/trim_dac.sp benches/prbs7_800.inc benches/prbs7_1g25.inc
 
 include logic/logic.mk
 
-.PHONY: all test signoff check sim clean layout extract crossings mc held steps model-replay model-params review review-r1 review-r2 review-r3 review-r4 review-r5 review-cm
+.PHONY: all test signoff check sim clean layout extract crossings mc held steps front-delay model-replay model-params review review-r1 review-r2 review-r3 review-r4 review-r5 review-cm
 
 all: logic $(GENERATED) layout extract
 
@@ -97,6 +98,13 @@ STEP_POINTS := tt,ttcold,tthot,ss27,slow_cold,ff27,fast_hot
 
 steps: all
 	$(SIGNOFF) sim review/steps.toml dac_step fe_ac --corner $(STEP_POINTS) $(if $(JOBS),-j $(JOBS)) --out build/steps
+
+# the front end's delay from the pins' zero crossing to the latch inputs' (the datasheet's clock
+# placement), at the three corners, both temperature ends and three common modes, outside CI:
+# build/front_delay/spec/values.csv
+front-delay: all
+	$(SIGNOFF) sim signoff/slicer.toml front_delay --corner tt,slow_cold,fast_hot --at temp=-40,105 \
+	    --at vcm=0.2,1.2,2.2 $(if $(JOBS),-j $(JOBS)) --out build/front_delay
 
 # the trim search replayed on 100,000 parts a corner, outside CI: the model bench at the three
 # corners into build/model-replay (or the fits of REPLAY_RUN, an earlier signoff sim run of it)

@@ -99,6 +99,9 @@ Runs outside CI, whose results are kept in the design review:
 |---|---|
 | `make crossings` | each block's shortest benches and two trim samples at nine crossings of the corners' process, supply, temperature and passives (review/crossings.toml), then twelve power-up runs (three corners, both orders, 50 ns and 1 us ramps) |
 | `make mc` | the trim bench on 40 mismatch samples at slow_cold |
+| `make held` | the held bench on 40 mismatch samples at ss's and ff's process: each trimmed once at 27 C by the trim logic, its code held, the offset read at -40 C and 105 C with each end's supplies |
+| `make steps` | the trim DAC's step and the front end's gain at seven points: each process at 27 C with 1.2/3.3 V and at its temperature ends with their supplies (review/steps.toml) |
+| `make front-delay` | the front end's delay from the pins to the latch inputs at three corners, both temperature ends and three common modes, for the clock placement |
 | `make model-replay` | the model bench at three corners, then the tester's trim search replayed on 100,000 parts a corner |
 | `make model-params` | the model bench at tt, then the logic bench's comparator parameters (`benches/logic/comparator_params.svh`) |
 | `make review` | the design review's own benches (currents, DAC step, first-stage bias, gain and bandwidth, the front end's common-mode shift on 40 samples) |
@@ -120,6 +123,6 @@ with its cause and fix, and the design review's table is `doc/design_review.rst`
 | benches/ | ngspice decks, the trim bench's instrument (SystemVerilog, d_cosim), the PRBS stimulus and bit check, and the trim logic's self-checking Icarus bench (`logic/`) |
 | signoff/ | the sign-off configurations (`slicer.toml` for the receiver, `slicer_core.toml` for the drawn block), the locked limits (a copy) and the open items |
 | model/ | the receiver's Python model, its command bench (`bench.py`), the trim replay and the datasheet's plots |
-| review/ | the crossings' corners, for `make crossings` |
+| review/ | the crossings' corners (`make crossings`), the seven points of `make steps`, and `drift_groups.py`, which reads the raw offset's drift with the kit's mismatch on one group of devices at a time |
 | tests/ | tests of the measurement code and the instrument; planted faults in tests/faults |
 | doc/ | the datasheet, the design notes, the design review (`design_review.rst`) and the plots |
