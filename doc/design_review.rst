@@ -75,13 +75,13 @@ named here are listed below the table.
      - high
      - 3 um precharge devices, an FN-FP equaliser on CLK and precharge of the pair's drains d1/d2; the pair, tail and series switches twice as wide for the layout's 22 fF; the output latch three times the first cut.
      - Before drawing: the delay bench with probes on FN/FP, on the schematic with the drawn layout's wire (22 fF on FN/FP, 6 fF on OUTP/OUTN), at every point of delay_20mv (run P). After drawing: delay_20mv on the extracted comparator (run C); prbs_1g25 (stretch, run C).
-     - Failing case, committed comparator of 418e803 with 17 fF on FN/FP and 10 fF on OUTP/OUTN (run F): FN 82.9 mV below VDDL and 65.3 mV below FP at the clock edge, DEC rose 1671 ps after the clock and never fell; the falling edge was missed at four of the six slow_cold points. Run P: FN and FP within 0.22 mV of VDDL and 0.10 mV of each other at every point, OUTP/OUTN within 0.43 mV of VSS, t_cq 362 ps worst (slow_cold, 105 C, 0.2 V) against the 400 ps asked before drawing. Run C: delay_20mv 387.7 ps worst (slow_cold, 105 C, 0.2 V), 169.2 ps best, extracted, against 362 ps on the schematic with estimates (run P); prbs_800 and prbs_1g25 without error at every corner and common mode.
+     - Failing case, committed comparator of 418e803 with 17 fF on FN/FP and 10 fF on OUTP/OUTN (run K): FN 82.9 mV below VDDL and 65.3 mV below FP at the clock edge, DEC rose 1671 ps after the clock and never fell; the falling edge was missed at four of the six slow_cold points. Run P: FN and FP within 0.22 mV of VDDL and 0.10 mV of each other at every point, OUTP/OUTN within 0.43 mV of VSS, t_cq 362 ps worst (slow_cold, 105 C, 0.2 V) against the 400 ps asked before drawing. Run C: delay_20mv 387.7 ps worst (slow_cold, 105 C, 0.2 V), 169.2 ps best, extracted, against 362 ps on the schematic with estimates (run P); prbs_800 and prbs_1g25 without error at every corner and common mode.
    * - D2
      - The decision depends on history, so the trim search is biased.
      - high
      - D1's fix, and srbuf's inputs on equal inverters: with the pull-down gated straight from OUTN its Miller charge followed DEC, and weak decisions that left OUTP/OUTN between the rails were filled in from history.
      - The hyst bench (a ramp of 0.02 mV a clock up and down over 1.6 mV at 1.2 V common mode; the band where a 0 lies above a 1) and the project row ``hysteresis`` (at most 0.2 mV) at every corner.
-     - Failing case (run F, slow_cold): 0.50 mV with 32 changes of decision where 2 are expected. With D1's reset alone, schematic: 0.18 mV at slow_cold and 0.10 mV at fast_hot, alternating there. Now, run C: hysteresis 0.023 mV worst (slow_cold), 0 at tt, extracted.
+     - Failing case (run K, slow_cold): 0.50 mV with 32 changes of decision where 2 are expected. With D1's reset alone, schematic: 0.18 mV at slow_cold and 0.10 mV at fast_hot, alternating there. Now, run C: hysteresis 0.023 mV worst (slow_cold), 0 at tt, extracted.
    * - D3
      - The common-mode shift has too little margin for a large population (rms 2.6 mV of 24 samples against a 2.5 mV sigma budget).
      - medium
@@ -167,7 +167,7 @@ Runs
   phase before the falling decision (kept outside the project), at the 18 points of delay_20mv,
   on the schematic of the committed circuits with wire estimates from the drawn layout (22 fF on
   FN/FP, 6 fF on OUTP/OUTN).
-- Run F: the same probe deck and the hyst bench as first written (ramp +-0.8 mV, the same slope)
+- Run K: the same probe deck and the hyst bench as first written (ramp +-0.8 mV, the same slope)
   on the comparator of 418e803 with 17 fF on FN/FP and 10 fF on OUTP/OUTN, slow_cold.
 - Run S: ``bash .ci/run`` on 5f6eba8, the first cut, before the changes of D1 to D6. Figures
   marked "first cut" are from it or from the review targets run on that cut, and were not

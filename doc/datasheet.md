@@ -40,7 +40,7 @@ ports.
 | rst_n | in | asynchronous reset, active low, released through two flops |
 | trim_start | in | a rising edge starts the search (resynchronised by two flops) |
 | dout | in | the receiver's DOUT |
-| fuse_code[4:0], fuse_valid | in | the fused code; fuse_valid high drives it to the DAC and keeps a search from starting (it must not rise during a search, which would run on and write code_out) |
+| fuse_code[4:0], fuse_valid | in | the fused code; fuse_valid high drives it to the DAC and keeps a search from starting; if it rises during a search, the search stops with done low and code_out unchanged |
 | dac_code[4:0], dac_search | out | to T4..T0 and SRCH |
 | code_out[4:0], done | out | the found code for the fuse writer, and its valid flag |
 
@@ -58,9 +58,13 @@ ports.
 | CLK edges (50 ohm source) | | 50 | | ps |
 | supply ramp time, VDDL up first | 1 | | | us |
 
-The clock samples at mid-eye: the front end delays the data by about 470 ps at tt (560 ps at
-slow_cold and 105 C; the delay deck's pins-to-latch crossing, schematic, first cut), so the rising CLK edge should come that much after the middle of the bit
-at the pins.
+The clock samples near mid-eye at the latch inputs: the rising CLK edge comes 470 ps after the
+middle of the bit at the pins, as in every bench of the electrical table. The front end delays
+the data from the pins' zero crossing to the latch inputs' by 557 ps at tt and 1.2 V at -40 C
+and 625 ps at 105 C; over the three corners at -40 and 105 C and 0.2, 1.2 and 2.2 V the delay
+runs from 260 ps (tt, -40 C, 2.2 V) to 790 ps (slow_cold, 105 C, 0.2 V), so the edge lands
+within 320 ps of the latch-input eye's centre (front_delay bench, +-20 mV steps, slicer_core
+extracted; `make front-delay`, run T).
 
 ## Electrical characteristics
 

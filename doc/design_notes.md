@@ -277,8 +277,10 @@ does with fuse_valid high. reset keeps the mismatch draw: the raw offset read ag
 fourth transient is the first one's (row held_same_draw).
 
 **The held bench had no operating point at -40 C.** At 1.08 V and -40 C the operating point of
-the extracted core stopped on a singular matrix: the drawn core's dummies are a net of their
-own with no DC path. A 1 Tohm shunt from every node (rshunt) gives it, as in the model bench.
+the extracted core stopped on a singular matrix: the input pair's dummies were drawn as a net
+of their own with no DC path. A 1 Tohm shunt from every node (rshunt) gave it, as in the model
+bench; the dummies were then strapped onto the VSS spine in `layout/slicer_core.py` (DRC clean,
+LVS matched, area unchanged at 3480.5 um2), so they no longer float in the product either.
 
 **The clock sampled before mid-eye.** The benches first clocked 250 ps after the middle of each
 bit at the pins, a guess at the front end's delay. The delay deck measures 471 ps from the pins'
