@@ -317,6 +317,68 @@ def replay(fit, parts, rng, limit=3e-3):
     return trim_yield(draw_raw(fit, parts, rng), fit["bit_weights"], half_step, fit["noise"], rng, limit)
 
 
+# the production trim: once at room temperature, then held over temperature
+
+HELD_ENDS = ("cold", "hot")
+
+
+def draw_held(mean, seeds, parts, rng):
+    """Parts' raw offsets at room and their drifts to each end, Gaussian about mean.
+
+    seeds: one row a mismatch seed, [raw offset at room, raw offset at each end]; the parts'
+    raw offset at room and drifts (end less room) have the seeds' covariance (n - 1), and mean
+    is [raw offset at room, drift to each end]. Returns the parts' raw offsets, a row each,
+    [at room, at each end].
+    """
+    seeds = np.asarray(seeds, dtype=float)
+    mean = np.asarray(mean, dtype=float)
+    if seeds.ndim != 2 or seeds.shape[1] < 2 or seeds.shape[0] <= seeds.shape[1] or not np.all(np.isfinite(seeds)):
+        raise ValueError("the draw needs more seeds than columns, each a finite row [room, ends...]")
+    if mean.shape != (seeds.shape[1],) or not np.all(np.isfinite(mean)) or parts < 1:
+        raise ValueError("the draw needs parts and a finite mean of one value a column")
+    spread = np.column_stack([seeds[:, 0], seeds[:, 1:] - seeds[:, :1]])
+    covariance = np.atleast_2d(np.cov(spread, rowvar=False, ddof=1))
+    drawn = mean + rng.multivariate_normal(np.zeros(len(mean)), covariance, size=parts)
+    return np.column_stack([drawn[:, 0], drawn[:, 1:] + drawn[:, :1]])
+
+
+def held_yield(room, ends, raw, noise, rng, limit=3e-3):
+    """Parts trimmed once at room, read at each end: the share within +-limit at every end.
+
+    room: the DAC at room ({"bit_weights", "search_shift"}), with which the search runs with
+    its noise; ends: the DAC at each end ({"bit_weights"}); raw: the parts' raw offsets, a row
+    each, [at room, at each end] (draw_held). Each part keeps the code found at room; at an end
+    its threshold is that end's DAC law on its raw offset there.
+    """
+    raw = np.asarray(raw, dtype=float)
+    if raw.ndim != 2 or raw.shape[1] != 1 + len(ends) or not ends:
+        raise ValueError("raw offsets need a column at room and one at each end")
+    half_step = room["search_shift"] / mid_step(room["bit_weights"])
+    codes = trim_search(raw[:, 0], room["bit_weights"], half_step, noise, rng)
+    residuals = np.column_stack([trim_offset(codes, raw[:, 1 + k], end["bit_weights"]) for k, end in enumerate(ends)])
+    at_room = trim_offset(codes, raw[:, 0], room["bit_weights"])
+    return {"within": float(np.mean(np.all(np.abs(residuals) <= limit, axis=1))),
+            "within_room": float(np.mean(np.abs(at_room) <= limit)),
+            "within_each": [float(np.mean(np.abs(residuals[:, k]) <= limit)) for k in range(len(ends))],
+            "worst": float(np.max(np.abs(residuals))), "residuals": residuals, "codes": codes}
+
+
+def held_replay(fit, parts, rng, limit=3e-3):
+    """The production trim on parts drawn from a fit: its conditions "room", "cold" and "hot"
+    (each the DAC's "raw", "bit_weights", "search_shift" and the seeds' "seed_raw") and
+    "noise_room", the search's noise at room."""
+    try:
+        conditions = fit["conditions"]
+        room = conditions["room"]
+        ends = [conditions[name] for name in HELD_ENDS]
+        seeds = np.column_stack([room["seed_raw"]] + [end["seed_raw"] for end in ends])
+        mean = [room["raw"]] + [end["raw"] - room["raw"] for end in ends]
+        noise = fit["noise_room"]
+    except (KeyError, TypeError) as error:
+        raise ValueError("the fit lacks the held trim's %s" % error)
+    return held_yield(room, ends, draw_held(mean, seeds, parts, rng), noise, rng, limit)
+
+
 # parameters for the logic bench
 
 def write_params(fit_path, out_path=PARAMS_FILE):

@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -11,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import akara_slicer as model  # noqa: E402
+import bench  # noqa: E402
 
 STEP = 1.6e-3
 IDEAL = [STEP, 2 * STEP, 4 * STEP, 8 * STEP, -16 * STEP]
@@ -192,6 +194,225 @@ class Replay(unittest.TestCase):
             model.trim_search(np.zeros(3), IDEAL[:4], 0.5, 0.0, np.random.default_rng(1))
         with self.assertRaises(ValueError):
             model.trim_search(np.zeros(3), IDEAL, 0.5, -1.0, np.random.default_rng(1))
+
+
+class NullReading(unittest.TestCase):
+    """The model bench's reading of a threshold: straight lines through two splits, DEC's bracket."""
+
+    def test_known_zeros(self):
+        # late splits +0.1 and -0.3 V at 1 and 2 mV: zero a quarter of the way, 1.25 mV
+        read = bench.reading(1e-3, 2e-3, (0.1, -0.3), (0.05, -0.05), (False, True), "case")
+        self.assertAlmostEqual(read["late"], 1.25e-3, delta=1e-9)
+        self.assertAlmostEqual(read["early"], 1.5e-3, delta=1e-9)
+        self.assertTrue(read["below"] and read["above"])
+
+    def test_late_zero_kept_within_the_inputs_early_not(self):
+        read = bench.reading(1e-3, 2e-3, (0.3, 0.1), (0.3, 0.1), (False, False), "case")
+        self.assertEqual(read["late"], 2e-3)
+        self.assertAlmostEqual(read["early"], 2.5e-3, delta=1e-9)
+        self.assertFalse(read["above"])
+
+    def test_dec_falling_or_flat_splits_fail(self):
+        with self.assertRaises(bench.BenchError):
+            bench.reading(1e-3, 2e-3, (0.1, -0.3), (0.05, -0.05), (True, False), "case")
+        with self.assertRaises(bench.BenchError):
+            bench.reading(1e-3, 2e-3, (0.1, 0.1), (0.05, -0.05), (False, True), "case")
+
+    def values(self, dec_high=1.2):
+        return {"n0_late_1": 0.1, "n0_late_2": -0.3, "n0_early_1": 0.05, "n0_early_2": -0.05,
+                "n0_dec_1": 0.0, "n0_dec_2": dec_high}
+
+    def test_read_null_names_and_rails(self):
+        runs = [((27.0, 1.2, 3.3), [(0, 0, 1.5e-3, 0.5e-3)])]
+        (read,), = bench.read_null(self.values(), runs, "case")
+        self.assertAlmostEqual(read["late"], 1.25e-3, delta=1e-9)
+        with self.assertRaises(bench.BenchError):
+            bench.read_null(self.values(dec_high=0.6), runs, "case")     # DEC between the rails
+        values = self.values()
+        del values["n0_dec_2"]
+        with self.assertRaises(bench.BenchError):
+            bench.read_null(values, runs, "case")
+        values = self.values()
+        values["n0_late_1"] = float("nan")
+        with self.assertRaises(bench.BenchError):
+            bench.read_null(values, runs, "case")
+
+
+class ThresholdSearch(unittest.TestCase):
+    def state(self, centre, width):
+        return {"centre": centre, "width": width, "low": -math.inf, "high": math.inf}
+
+    def read(self, below, above, late=0.0, early=0.0):
+        return {"below": below, "above": above, "late": late, "early": early}
+
+    def test_bracket_within_final_is_found(self):
+        state = self.state(1e-3, 0.4e-3)
+        self.assertAlmostEqual(bench.next_reading(state, self.read(True, True, late=1.1e-3), 0.4e-3), 1.1e-3)
+
+    def test_bracket_wider_than_final_narrows_around_the_late_zero(self):
+        state = self.state(1e-3, 0.4e-3)
+        self.assertIsNone(bench.next_reading(state, self.read(True, True, late=1.1e-3), 0.2e-3))
+        self.assertAlmostEqual(state["centre"], 1.1e-3)
+        self.assertAlmostEqual(state["width"], 0.2e-3)
+        self.assertAlmostEqual(state["low"], 0.6e-3)
+        self.assertAlmostEqual(state["high"], 1.4e-3)
+
+    def test_moves_toward_decs_side(self):
+        # both inputs read 1: the threshold lies below, and the next inputs too
+        state = self.state(1e-3, 0.4e-3)
+        self.assertIsNone(bench.next_reading(state, self.read(False, True, early=0.5e-3), 0.4e-3))
+        self.assertAlmostEqual(state["centre"], 0.6e-3 - 0.4e-3)
+        self.assertLess(state["centre"] + state["width"], 0.6e-3 + 1e-12)
+        # both read 0: above, at the early zero where that lies further, within MOST_MOVE of the input
+        state = self.state(1e-3, 0.4e-3)
+        self.assertIsNone(bench.next_reading(state, self.read(True, False, early=2.5e-3), 0.4e-3))
+        self.assertAlmostEqual(state["centre"], 2.5e-3)
+        state = self.state(1e-3, 0.4e-3)
+        bench.next_reading(state, self.read(True, False, early=20e-3), 0.4e-3)
+        self.assertAlmostEqual(state["centre"], 1.4e-3 + bench.MOST_MOVE)
+        # a wide reading that brackets: narrow, about the early zero
+        state = self.state(0.0, 3e-3)
+        self.assertIsNone(bench.next_reading(state, self.read(True, True, late=0.0, early=1.2e-3), 0.4e-3))
+        self.assertAlmostEqual(state["centre"], 1.2e-3)
+        self.assertAlmostEqual(state["width"], bench.NULL_HALF_WIDTH)
+
+    def test_history_band_settles_between_disagreeing_readings(self):
+        # 0 at 1.4 mV in one reading, 1 at 1.4 mV in another: the threshold is there, in either order
+        zeros = (1.0e-3, self.read(True, False))        # inputs 0.6 and 1.4 mV, both read 0
+        ones = (1.8e-3, self.read(False, True))         # inputs 1.4 and 2.2 mV, both read 1
+        for first, second in ((zeros, ones), (ones, zeros)):
+            state = self.state(first[0], 0.4e-3)
+            self.assertIsNone(bench.next_reading(state, first[1], 0.1e-3))
+            state["centre"], state["width"] = second[0], 0.4e-3
+            self.assertAlmostEqual(bench.next_reading(state, dict(second[1], late=5e-3), 0.1e-3), 1.4e-3)
+
+
+class RepeatCheck(unittest.TestCase):
+    def test_picks_the_largest_change_in_either_order(self):
+        self.assertAlmostEqual(bench.worst_change([5e-6, -20e-6]), 20e-6)
+        self.assertAlmostEqual(bench.worst_change([-20e-6, 5e-6]), 20e-6)
+
+    def test_a_new_draw_or_no_reading_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.worst_change([1e-6, 2 * bench.REPEAT_LIMIT])
+        with self.assertRaises(bench.BenchError):
+            bench.worst_change([])
+        with self.assertRaises(bench.BenchError):
+            bench.worst_change([float("nan")])
+
+
+class NgspiceLog(unittest.TestCase):
+    """Lines of an ngspice log that void the model bench's run."""
+
+    def failed(self, text):
+        return re.search(bench.NGSPICE_FAILED, text, re.M) is not None
+
+    def test_a_command_or_parameter_not_taken_voids_the_run(self):
+        self.assertTrue(self.failed("Error: parameter 'c9' not found,\n   command 'alterparam' skipped\n"))
+        self.assertTrue(self.failed("optoin: no such command available in ngspice\n"))
+        self.assertTrue(self.failed("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n"))
+        self.assertTrue(self.failed("Note: Transient op started\n"))
+
+    def test_a_clean_log_passes(self):
+        self.assertFalse(self.failed("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+                                     "Note: Starting dynamic gmin stepping\nn0_late_1 = 1.2e-01\n"))
+
+
+class Conditions(unittest.TestCase):
+    def setUp(self):
+        self.saved = {name: os.environ.get(name) for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDDH")}
+
+    def tearDown(self):
+        for name, value in self.saved.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+
+    def test_corner_at_an_end_or_elsewhere(self):
+        os.environ.update(SIGNOFF_TEMP="-40", SIGNOFF_VDD="1.08", SIGNOFF_VDDH="3.0")
+        conditions, own = bench.corner_conditions()
+        self.assertEqual((own, len(conditions)), (bench.COLD, 3))
+        os.environ.update(SIGNOFF_TEMP="27", SIGNOFF_VDD="1.08", SIGNOFF_VDDH="3.3")
+        conditions, own = bench.corner_conditions()
+        self.assertEqual(own, bench.CORNER)
+        self.assertEqual(conditions[own], (27.0, 1.08, 3.3))
+
+    def test_missing_or_garbled_corner_fails(self):
+        os.environ.pop("SIGNOFF_VDDH", None)
+        with self.assertRaises(bench.BenchError):
+            bench.corner_conditions()
+        os.environ.update(SIGNOFF_TEMP="hot", SIGNOFF_VDD="1.2", SIGNOFF_VDDH="3.3")
+        with self.assertRaises(bench.BenchError):
+            bench.corner_conditions()
+
+    def test_temperature_set_after_the_reset(self):
+        lines = bench.condition_lines((105.0, 1.32, 3.6), [("c0", 1e-3)])
+        self.assertEqual(lines, ["alterparam vdd=1.32", "alterparam vddh=3.6", "alterparam c0=0.001", "reset",
+                                 "option temp=105"])
+
+
+class HeldTrim(unittest.TestCase):
+    ROOM = {"bit_weights": IDEAL, "search_shift": 0.5 * STEP}
+
+    def test_known_residual_at_each_end(self):
+        # 10.3 steps: code 10 at room, threshold -0.2 steps; 3.2 mV of drift reads 2.88 mV
+        raw = np.array([[10.3 * STEP, 10.3 * STEP + 3.2e-3, 10.3 * STEP]])
+        result = model.held_yield(self.ROOM, [{"bit_weights": IDEAL}] * 2, raw, 0.0, np.random.default_rng(1))
+        self.assertEqual(result["codes"].tolist(), [10])
+        self.assertAlmostEqual(result["residuals"][0, 0], -0.2 * STEP + 3.2e-3, delta=1e-12)
+        self.assertEqual(result["within"], 1.0)
+        # the other sign of drift reads -3.52 mV, beyond the limit
+        raw[0, 1] = 10.3 * STEP - 3.2e-3
+        self.assertEqual(model.held_yield(self.ROOM, [{"bit_weights": IDEAL}] * 2, raw, 0.0,
+                                          np.random.default_rng(1))["within"], 0.0)
+
+    def test_the_end_uses_its_own_dac(self):
+        # a DAC 10 % stronger at the end moves code 10's threshold by 1.05 steps
+        raw = np.array([[10.3 * STEP, 10.3 * STEP, 10.3 * STEP]])
+        strong = [1.1 * w for w in IDEAL]
+        result = model.held_yield(self.ROOM, [{"bit_weights": strong}, {"bit_weights": IDEAL}], raw, 0.0,
+                                  np.random.default_rng(1))
+        self.assertAlmostEqual(result["residuals"][0, 0], (10.3 - 1.1 * 10.5) * STEP, delta=1e-12)
+        self.assertAlmostEqual(result["residuals"][0, 1], -0.2 * STEP, delta=1e-12)
+
+    def test_a_part_out_at_either_end_fails_whichever_end(self):
+        good, bad = 10.3 * STEP, 10.3 * STEP + 4e-3
+        for row in ([good, bad, good], [good, good, bad]):
+            raw = np.array([[good, good, good], row])
+            result = model.held_yield(self.ROOM, [{"bit_weights": IDEAL}] * 2, raw, 0.0, np.random.default_rng(1))
+            self.assertEqual(result["within"], 0.5)
+            self.assertAlmostEqual(result["worst"], 4e-3 - 0.2 * STEP, delta=1e-12)
+
+    def test_draw_keeps_the_seeds_spread_and_drifts(self):
+        # seeds with raw sigma 2 mV at room, a drift to the cold end of sigma 1 mV, none to the hot
+        rng = np.random.default_rng(7)
+        room = rng.standard_normal(400) * 2e-3
+        cold = room + rng.standard_normal(400) * 1e-3
+        seeds = np.column_stack([room, cold, room])
+        parts = model.draw_held([0.5e-3, -1e-3, 0.0], seeds, 200000, np.random.default_rng(3))
+        self.assertAlmostEqual(float(np.mean(parts[:, 0])), 0.5e-3, delta=0.05e-3)
+        self.assertAlmostEqual(float(np.mean(parts[:, 1] - parts[:, 0])), -1e-3, delta=0.05e-3)
+        self.assertAlmostEqual(float(np.std(parts[:, 0])), float(np.std(room, ddof=1)), delta=0.05e-3)
+        self.assertAlmostEqual(float(np.std(parts[:, 1] - parts[:, 0])), float(np.std(cold - room, ddof=1)),
+                               delta=0.03e-3)
+        self.assertLess(float(np.max(np.abs(parts[:, 2] - parts[:, 0]))), 1e-9)
+
+    def test_garbled_draws_and_fits_fail(self):
+        rng = np.random.default_rng(1)
+        seeds = np.ones((12, 3)) + np.arange(36).reshape(12, 3) * 1e-4
+        with self.assertRaises(ValueError):
+            model.draw_held([0.0, 0.0], seeds, 10, rng)
+        with self.assertRaises(ValueError):
+            model.draw_held([0.0, 0.0, 0.0], seeds[:3], 10, rng)
+        nan = seeds.copy()
+        nan[4, 1] = float("nan")
+        with self.assertRaises(ValueError):
+            model.draw_held([0.0, 0.0, 0.0], nan, 10, rng)
+        with self.assertRaises(ValueError):
+            model.held_replay({"conditions": {"room": {}}, "noise_room": 1e-4}, 10, rng)
+        with self.assertRaises(ValueError):
+            model.held_yield(self.ROOM, [{"bit_weights": IDEAL}], np.zeros((3, 3)), 0.0, rng)
 
 
 class Params(unittest.TestCase):

@@ -68,9 +68,10 @@ and t_cq of slicer_core alone at 20 mV 301.5 ps worst (slow_cold, 105 C; limit 5
 | outputs unknown after reset on the routed netlist, Icarus with the kit's cell models | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 Open items stay in `signoff/pending`, printed by CI: the trim step does not track the front end
-over corners, the model's raw offset spread covers the front end only, and a fuse_valid that
-rises during a search is not handled. The datasheet gives each figure with its corner and
-source.
+over corners, and after one trim at 27 C the model's replay of the production trim keeps fewer
+than 99.9 % of parts within +-3 mV at 105 C (row model_held_yield, added after run F, with the
+model bench's raw offset of the whole receiver in place of the front end's; design review E4).
+The datasheet gives each figure with its corner and source.
 
 ## Getting started
 
@@ -102,7 +103,7 @@ Runs outside CI, whose results are kept in the design review:
 | `make held` | the held bench on 40 mismatch samples at ss's and ff's process: each trimmed once at 27 C by the trim logic, its code held, the offset read at -40 C and 105 C with each end's supplies |
 | `make steps` | the trim DAC's step and the front end's gain at seven points: each process at 27 C with 1.2/3.3 V and at its temperature ends with their supplies (review/steps.toml) |
 | `make front-delay` | the front end's delay from the pins to the latch inputs at three corners, both temperature ends and three common modes, for the clock placement |
-| `make model-replay` | the model bench at three corners, then the tester's trim search replayed on 100,000 parts a corner |
+| `make model-replay` | the model bench at three corners, then the tester's trim search replayed on 100,000 parts a corner, at each corner's conditions and as in production (trimmed at 27 C, read at -40 C and 105 C) |
 | `make model-params` | the model bench at tt, then the logic bench's comparator parameters (`benches/logic/comparator_params.svh`) |
 | `make review` | the design review's own benches (currents, DAC step, first-stage bias, gain and bandwidth, the front end's common-mode shift on 40 samples) |
 

@@ -130,10 +130,13 @@ and 105 C.
 Two limits of the figures should be kept in mind. The trim step does not track the front end
 over corners (0.31 mV at slow_cold against 1.72 mV at fast_hot for code -1 to 0), so the trim
 rows hold because the search runs at each corner, and a code found at room temperature moves the
-threshold by a different amount elsewhere. The model's raw offset spread is the front end's DC
-offset over 12 mismatch seeds (1.13 to 1.64 mV), narrower than the transistor figure above, so
-its trim yield is optimistic; with the trim bench's 1.69 mV at slow_cold a part lies beyond the
-range plus the 3 mV limit (7.6 mV) about 7 times in a million.
+threshold by a different amount elsewhere. The model's trim yield above took the front end's DC
+offset alone (1.13 to 1.64 mV over 12 seeds). The model bench now reads the whole receiver's raw
+offset, pins to DEC, on its 12 seeds (run M of the design review, outside CI): 2.14, 1.55 and
+4.49 mV at tt, slow_cold and fast_hot, close to the trim bench's figure above, and the trim yield
+stays 100 % at each corner's conditions. Trimmed once at 27 C as below, the replay keeps 99.772,
+99.899 and 93.772 % of parts within +-3 mV at both temperature ends at tt's, ss's and ff's
+process, every loss at 105 C: the limit of +-3 mV after one trim is not yet met over temperature.
 
 
 ## Trimming in production
@@ -230,6 +233,7 @@ These run outside CI. Each was recorded with its run.
 | `make mc` (commit de39adc) | trim bench, 40 mismatch samples, slow_cold, extracted | raw sigma 1.73 mV; trimmed -0.24 to +0.28 mV; shift rms 1.71 mV, worst 4.49 mV; no sample failing a row |
 | `make crossings` (commits de39adc and 4964964) | shortest benches and two trim samples at nine crossings, extracted | no bit errors; t_cq 415.2 ps worst (ss, bcs, 105 C); latch common mode 0.677 to 0.858 V; loop margin 59.0 deg worst; trimmed offset -0.51 to +0.49 mV; shift 2.36 mV worst |
 | power-up (commit 4964964) | twelve runs, see the power-up section | starts in every run; 1.636 V on lv gates only with VDDL first and a 50 ns ramp |
+| `make model-replay` on run M's fits (design review) | the trim search replayed on 100,000 parts a corner, whole receiver's raw spread; then the production trim, at 27 C, read at -40 C and 105 C | at each corner's conditions: 100.000 % within +-3 mV at tt, slow_cold and fast_hot, largest residual 1.05, 1.71 and 1.71 mV; trimmed at 27 C: within +-3 mV at both ends 99.772, 99.899 and 93.772 %, largest residual at the ends 4.63, 4.07 and 7.02 mV |
 | `make model-replay` on run D's fits | the trim search replayed on 100,000 parts a corner | within +-3 mV: 100.000 % at tt, slow_cold and fast_hot; beyond half a mean step: 15.3, 24.1 and 15.5 % (the DAC's mid-scale DNL of about 0.7 step); largest residual 0.83, 0.84 and 1.30 mV |
 
 The design review (`doc/design_review.rst`) keeps the full tables.

@@ -260,7 +260,23 @@ select instead, so the count stays at 56.
 a fixed time in the integration, code by code, gave a DAC-to-input ratio that drifted with the
 instant, and missed about 0.5 mV of layout asymmetry that acts later in the latch. Reading each
 level once, two clocks a code, gave splits that followed the previous code. The model bench now
-nulls each code's threshold from four clocks, two at each side of a centre, read at the pins.
+nulls each code's threshold at the pins from three clocks: one that lets the code and the
+comparator's history settle, then one read at each side of a centre.
+
+**The outputs' early split missed DEC's threshold on a mismatch seed.** The zero of OUTN - OUTP
+read early in the output latch's regeneration (common mode at 0.25 VDDL) lay up to 0.25 mV from
+the threshold of DEC itself on a seed, and 0.8 mV at code -16. The whole receiver's raw offset
+is now bracketed by DEC's decisions and taken from the split read later (0.35 VDDL), where its
+zero is DEC's; the early split only steers the bracket's moves, where it stays near linear over
+a few mV.
+
+**The production trim does not hold at 105 C in the model.** Replayed on 100,000 parts drawn
+from the 12 seeds' raw offsets at 27 C and their drifts, a part trimmed at 27 C stays within
++-3 mV at -40 C but not always at 105 C: 99.772 % at tt, 99.899 % at ss and 93.772 % at ff. The
+whole receiver's raw offset grows from 27 C to 105 C faster than the DAC's step (at ff, 57 %
+against 23 %), and drifts besides by 1.3 mV rms unrelated to its value at 27 C. No fix yet: the
+step must follow the comparator's sensitivity (trim_tracking) and the drift must shrink
+(raw_offset_drift); model_held_yield stays pending.
 
 **One mismatch seed had no operating point.** At slow_cold the .op of seed 2 stopped on a
 singular matrix; a 1 Tohm shunt from every node to ground gives it, and the same result as
