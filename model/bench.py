@@ -1,7 +1,8 @@
 """Model bench: fits model/akara_slicer.py to transistor runs at one corner, run by signoff.
 
 We write our own ngspice decks on $SIGNOFF_HEADER and $SIGNOFF_NETLIST (slicer_core extracted,
-the other blocks as schematics), run them in $SIGNOFF_DIR, fit the model and print its figures:
+the other blocks as schematics), run them in $SIGNOFF_DIR (each seed in a folder of its own, seeds
+and conditions side by side), fit the model and print its figures:
 the front end's gain, bandwidth and noise (.ac, .noise), thresholds against trim code (null
 readings), delay against overdrive (one transient), the raw offset spread of the whole receiver
 (null readings, pins to DEC, on 12 mismatch seeds), and the retiming flop's setup time (the kit's
@@ -19,9 +20,9 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 # one thread: numpy's BLAS would take every core
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -43,6 +44,9 @@ MOST_MOVE = 2.5e-3           # largest move of a reading's centre between passes
 EARLY_LEVEL = 0.25           # comparator outputs' common mode, share of VDDL, at a reading's moves
 LATE_LEVEL = 0.35            # the same at its threshold, where the split's zero is DEC's
 SEEDS = range(1, 13)
+# the seeds run side by side, each in a run folder of its own, one ngspice thread each; signoff
+# runs the three corners at once, so half the machine's cores a corner
+SEED_WORKERS = max(1, (os.cpu_count() or 2) // 2)
 VCM = 1.2
 # conditions: temperature, VDDL, VDDH; the product is trimmed at ROOM and used from COLD to HOT
 ROOM, COLD, HOT = "room", "cold", "hot"
@@ -170,24 +174,22 @@ NGSPICE_FAILED = (r"^\s*(Error|error:|Fatal)|simulation interrupted|Transient op
                   r"no such command|is not a valid .* line, ignored|^\s*Undefined parameter|Unable to open")
 
 
-def children_cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def run_deck(name, lines):
-    """Write DIR/name.sp, run ngspice on it in DIR and return its 'name = number' lines."""
-    directory = os.environ["SIGNOFF_DIR"]
-    deck = os.path.join(directory, name + ".sp")
-    log = os.path.join(directory, name + ".log")
+    """Write DIR/name.sp, run ngspice on it in the deck's folder and return its 'name = number'
+    lines. name may start with a folder inside DIR ($SIGNOFF_DIR), a seed's run folder."""
+    deck = os.path.join(os.environ["SIGNOFF_DIR"], name + ".sp")
+    directory = os.path.dirname(deck)
+    log = os.path.join(directory, os.path.basename(name) + ".log")
     with open(deck, "w") as handle:
         handle.write("* model bench: %s\n" % name + "\n".join(lines) + "\n.end\n")
-    start = children_cpu()
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
-    DECK_CPU[name] = round(children_cpu() - start, 2)
+        child = subprocess.Popen(["ngspice", "-b", deck], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
+        # this child's own CPU time, whatever else runs beside it
+        _, status, used = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    DECK_CPU[name] = round(used.ru_utime + used.ru_stime, 2)
     text = open(log).read()
-    if result.returncode != 0 or re.search(NGSPICE_FAILED, text, re.M):
+    if child.returncode != 0 or re.search(NGSPICE_FAILED, text, re.M):
         raise BenchError("ngspice failed on %s (see %s)" % (deck, log))
     return parse_values(text, log)
 
@@ -421,12 +423,13 @@ def next_reading(state, read, final):
     return None
 
 
-def thresholds(header, wanted, conditions, name, final=NULL_HALF_WIDTH):
+def thresholds(header, wanted, conditions, name, final=NULL_HALF_WIDTH, side_by_side=False):
     """Thresholds of (code, search) at each condition, each read until DEC brackets it.
 
     wanted: {condition: {(code, search): (centre, half width)}}; conditions: {condition: (temp,
     vdd, vddh)}. Each pass is one ngspice run with every condition that still has a threshold
-    to find (next_reading).
+    to find (next_reading); side_by_side: one run a condition, all at once (a header without
+    mismatch, whose runs need not share a draw).
     """
     found = {condition: {} for condition in wanted}
     pending = {condition: {key: {"centre": centre, "width": width, "low": -math.inf, "high": math.inf}
@@ -438,7 +441,12 @@ def thresholds(header, wanted, conditions, name, final=NULL_HALF_WIDTH):
         keys = {condition: sorted(pending[condition]) for condition in order}
         runs = [(conditions[condition], [key + (pending[condition][key]["centre"], pending[condition][key]["width"])
                                          for key in keys[condition]]) for condition in order]
-        results = null_deck(header, runs, "%s_%d" % (name, attempt))
+        if side_by_side:
+            with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+                results = list(pool.map(lambda pair: null_deck(header, [pair[1]], "%s_%s_%d" % (name, pair[0], attempt))[0],
+                                        zip(order, runs)))
+        else:
+            results = null_deck(header, runs, "%s_%d" % (name, attempt))
         for condition, readings in zip(order, results):
             for key, read in zip(keys[condition], readings):
                 value = next_reading(pending[condition][key], read, final)
@@ -465,7 +473,7 @@ def trim_dac(header, conditions):
     names = list(conditions)
     narrow = NULL_HALF_WIDTH
     centre = thresholds(header, {c: {(0, 0): (0.0, narrow), (-1, 0): (0.0, narrow)} for c in names}, conditions,
-                        "trim_centre", DAC_HALF_WIDTH)
+                        "trim_centre", DAC_HALF_WIDTH, side_by_side=True)
     small_guess, step = {}, {}
     for c in names:
         threshold_0, threshold_m1 = centre[c][(0, 0)], centre[c][(-1, 0)]
@@ -474,13 +482,13 @@ def trim_dac(header, conditions):
             raise BenchError("code -1 does not lie above code 0 at %s (%g, %g)" % (c, threshold_m1, threshold_0))
         small_guess[c] = {(0, 1): (threshold_0 + step[c] / 2, narrow), (1, 0): (threshold_0 - step[c], narrow),
                           (2, 0): (threshold_0 - 2 * step[c], narrow), (4, 0): (threshold_0 - 4 * step[c], narrow)}
-    small = thresholds(header, small_guess, conditions, "trim_small", DAC_HALF_WIDTH)
+    small = thresholds(header, small_guess, conditions, "trim_small", DAC_HALF_WIDTH, side_by_side=True)
     large_guess = {}
     for c in names:
         weight_4 = centre[c][(0, 0)] - small[c][(4, 0)]
         large_guess[c] = {(8, 0): (centre[c][(0, 0)] - 2 * weight_4, narrow),
                           (-16, 0): (centre[c][(0, 0)] + 4 * weight_4, narrow)}
-    large = thresholds(header, large_guess, conditions, "trim_large", DAC_HALF_WIDTH)
+    large = thresholds(header, large_guess, conditions, "trim_large", DAC_HALF_WIDTH, side_by_side=True)
     result = {}
     for c in names:
         by_code = {0: centre[c][(0, 0)], -1: centre[c][(-1, 0)], 1: small[c][(1, 0)], 2: small[c][(2, 0)],
@@ -536,17 +544,17 @@ def seed_offsets(header, conditions, dac):
     it, so the comparator's own offset and the DAC's at mid-scale are in it. Each seed's header
     is the corner's with the kit's mismatch sections and the seed. Its first run reads code 0
     alone at every condition, wide (+-WIDE_HALF_WIDTH) around the nominal threshold (dac, no
-    mismatch); both codes are then read from there, code -1 one nominal step above. Returns
-    {condition: [raw offset of each seed]} and each seed's thresholds.
+    mismatch); both codes are then read from there, code -1 one nominal step above. Each seed
+    runs in its own folder, SEED_WORKERS seeds at a time. Returns {condition: [raw offset of
+    each seed]} and each seed's thresholds, in the order of SEEDS.
     """
-    raws = {condition: [] for condition in conditions}
-    found_all = []
-    for seed in SEEDS:
+    names = list(conditions)
+    nominal = {c: (dac[c]["thresholds"]["0"], dac[c]["thresholds"]["-1"]) for c in names}
+
+    def one_seed(seed):
         path = seed_header(header, seed)
-        names = list(conditions)
-        nominal = {c: (dac[c]["thresholds"]["0"], dac[c]["thresholds"]["-1"]) for c in names}
         first = null_deck(path, [(conditions[c], [(0, 0, nominal[c][0], WIDE_HALF_WIDTH)]) for c in names],
-                          "seed%d_wide" % seed)
+                          seed_run(seed, "wide"))
         guesses = {}
         for c, (read,) in zip(names, first):
             state = {"centre": nominal[c][0], "width": WIDE_HALF_WIDTH, "low": -math.inf, "high": math.inf}
@@ -554,16 +562,27 @@ def seed_offsets(header, conditions, dac):
                 raise BenchError("seed %d: a wide reading settled a threshold" % seed)
             guesses[c] = {(0, 0): (state["centre"], state["width"]),
                           (-1, 0): (state["centre"] + nominal[c][1] - nominal[c][0], state["width"])}
-        found = thresholds(path, guesses, conditions, "seed%d" % seed)
-        for c in names:
-            raws[c].append((found[c][(0, 0)] + found[c][(-1, 0)]) / 2)
-        found_all.append({c: {str(key[0]): value for key, value in found[c].items()} for c in names})
+        return thresholds(path, guesses, conditions, seed_run(seed, ""))
+
+    with ThreadPoolExecutor(max_workers=SEED_WORKERS) as pool:
+        found_each = list(pool.map(one_seed, SEEDS))
+    raws = {c: [(found[c][(0, 0)] + found[c][(-1, 0)]) / 2 for found in found_each] for c in names}
+    found_all = [{c: {str(key[0]): value for key, value in found[c].items()} for c in names} for found in found_each]
     return raws, found_all
 
 
+def seed_run(seed, kind):
+    """A run's name inside the seed's run folder: seedN/seedN_KIND, or the prefix seedN/seedN
+    of numbered passes (thresholds adds _0, _1, ...)."""
+    return "seed%d/seed%d%s" % (seed, seed, "_" + kind if kind else "")
+
+
 def seed_header(header, seed):
-    """The corner's header with the mismatch sections and the seed, written into the run folder."""
-    path = os.path.join(os.environ["SIGNOFF_DIR"], "header_seed%d.spice" % seed)
+    """The corner's header with the mismatch sections and the seed, written into the seed's run
+    folder."""
+    folder = os.path.join(os.environ["SIGNOFF_DIR"], "seed%d" % seed)
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "header.spice")
     with open(path, "w") as handle:
         handle.write(mismatch_header(header, seed))
     return path
@@ -577,7 +596,7 @@ def repeat_check(header, conditions, found, seed):
     """
     order = [COLD, ROOM]
     runs = [(conditions[c], [(code, 0, found[c][str(code)], NULL_HALF_WIDTH) for code in (0, -1)]) for c in order]
-    results = null_deck(seed_header(header, seed), runs, "seed%d_repeat" % seed)
+    results = null_deck(seed_header(header, seed), runs, seed_run(seed, "repeat"))
     changes = []
     for c, readings in zip(order, results):
         if not all(read["below"] and read["above"] for read in readings):
