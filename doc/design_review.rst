@@ -141,13 +141,13 @@ named here are listed below the table.
      - high
      - Not met. The step changes far more than 8 % over temperature with either the committed replica or a g_m replica of the first stage (mean step 0.68 / 1.09 / 1.41 mV at tt -40 / 27 / 105 C with the latter): the comparator's sensitivity to a differential charge follows the carrier mobility, not its pair's static g_m. The raw offset drifts by 3.8 mV rms from 27 C to fast_hot (four seeds, schematic), mostly through the comparator's devices other than its input pair (review/drift_groups.py). offset_held measures what a part trimmed once does.
      - dac_step at each process at 27 C and at its own point (run T); rows offset_held and held_same_draw (4 samples a corner in CI; make held, 40 samples at ss's and ff's process); review/drift_groups.py; the model's held replay
-     - RUN_G_HELD
+     - Open. Run T (extracted): mean step at ss 0.668 mV at 27 C and 0.370 mV at -40 C (1.08/3.0 V), -45 %; at tt 0.849 mV at 27 C, 0.560 mV at -40 C (1.08/3.0 V) and 1.098 mV at 105 C (1.32/3.6 V), -34 and +29 %; at ff 1.013 and 1.225 mV at 27 and 105 C (1.32/3.6 V), +21 %; code -1 to 0 from 0.31 to 1.72 mV and range +-5.7 to +-19.0 mV over the seven points, so every step and range figure misses. Run H (``make held``, 40 samples at each of ss's and ff's process, extracted): at ss the held offset lies from -2.07 to +1.80 mV, no sample beyond +-3 mV (raw sigma 2.11 mV at 27 C); at ff from -3.18 to +4.18 mV, two samples of 40 beyond +-3 mV, both at 105 C: sample 39 at +4.18 mV (raw -0.98 mV at 27 C, code -1) and sample 40 at -3.18 mV (raw -0.55 mV, code 0), so the failures come from the offset's own drift, not from a large code times a moved step; at -40 C every ff sample lies from -0.74 to +1.56 mV. held_same_draw within 0.047 mV over the 80 samples. The model's replay (run M) keeps 99.899 % at ss and 93.772 % at ff within +-3 mV, in line with 0 and 2 of 40. In CI (runs G and J, four samples a corner, seeds 1 to 4, extracted) the held offset lies from -2.46 to +1.55 mV, the worst at fast_hot sample 4 at 105 C (raw -2.74 mV at 27 C, code -2, -0.36 mV after the trim at 27 C, +0.41 mV at -40 C), and held_same_draw is 0 in every sample; the model's replay in run J, whose DAC readings take the conditions one run each, keeps 99.782, 99.905 and 93.937 % at tt, slow_cold and fast_hot.
    * - S4
      - The new rows add 170 to 295 CPU-minutes to CI; a drawn front end lists every finger.
      - medium
      - One held sample timed at slow_cold first (about 110 s of CPU, against 200 s for a trim run), four samples a corner in CI, 40 in ``make held``; the held bench reads the ends by bisection in the deck, with the logic in the loop at 27 C only.
      - ``.ci/run``'s printed wall and CPU time (run G)
-     - RUN_G_TIME
+     - Not met. Run G (f4edf17): 55 min 39 s of wall time and 286 min 46 s of CPU; the model bench read its 12 seeds and the DAC's conditions one after another, about 14 min a corner, in the spec check (1897 s) and again under the fault trim_mirror_third (faults 1368 s). Run J (a6d4274), the seeds side by side, each in a run folder of its own, and the DAC's conditions one run each: 36 min 43 s of wall time and 241 min 42 s of CPU (spec check 1631 s, faults 499 s). At 242 CPU-minutes a run packed without a gap would still take 30 min on 8 cores, and the spec check's last 250 s ran the three dac_step runs alone. Pending item ci_time.
 
 Runs
 ----
@@ -167,6 +167,25 @@ Runs
   phase before the falling decision (kept outside the project), at the 18 points of delay_20mv,
   on the schematic of the committed circuits with wire estimates from the drawn layout (22 fF on
   FN/FP, 6 fF on OUTP/OUTN).
+- Run G: ``bash .ci/run`` in a clean clone of f4edf17 with an empty HOME, on this machine (8
+  cores, nothing else running), with the held bench (four samples a corner) and the model bench
+  that reads the whole receiver: 55 min 39 s of wall time and 286 min 46 s of CPU.
+  ``signoff/slicer.toml`` ended SIGNOFF OPEN, its failures all pending (dac_step_mid,
+  dac_step_mean, dac_range, model_held_yield); ``signoff/slicer_core.toml`` SIGNOFF PASS.
+- Run J: the same on a6d4274, the model bench's seeds side by side and its DAC readings one
+  run a condition, the held rows first among the project's rows: 36 min 43 s of wall time and
+  241 min 42 s of CPU, the same verdicts. Every row has run G's figure but the model's:
+  model_held_yield 99.782, 99.905 and 93.937 % at tt, slow_cold and fast_hot (run G: 99.772,
+  99.899, 93.772), model_range_sigmas 5.97, 3.65 and 4.22 (run G: 5.95, 3.65, 4.22): read
+  in runs of their own condition, the DAC's thresholds at codes -1, 0, 1 and 2 kept run G's
+  figures, those at codes 4 and 8 moved by up to 0.06 mV, and code -16's by 0.49 mV at
+  fast_hot's process at -40 C (mean step there 0.796 mV against 0.810). Its ``spec/table.md``
+  is the README's results table.
+- Run H: ``make held`` on a2fc887 (its target's sign-off command, three runs side by side),
+  slicer_core extracted: 40 samples at slow_cold and 40 at fast_hot, table below.
+- Run T: ``make steps`` and ``make front-delay`` on a2fc887, slicer_core extracted: dac_step and
+  fe_ac at the seven points of review/steps.toml, and the front_delay bench at the three corners,
+  -40 and 105 C and 0.2, 1.2 and 2.2 V (18 points).
 - Run K: the same probe deck and the hyst bench as first written (ramp +-0.8 mV, the same slope)
   on the comparator of 418e803 with 17 fF on FN/FP and 10 fF on OUTP/OUTN, slow_cold.
 - Run M: ``signoff sim signoff/slicer.toml model`` at tt, slow_cold and fast_hot, one corner a run
@@ -201,6 +220,55 @@ on commit de39adc with five runs side by side; all 40 samples completed:
    * - samples failing a row
      - 0
      - 0
+
+Held run (``make held``, run H)
+-------------------------------
+
+The held bench on mismatch samples 1 to 40 at each of ss's process (corner slow_cold: wcs
+passives) and ff's (corner fast_hot: bcs passives), slicer_core extracted: each sample trimmed
+once by the trim logic at 27 C, 1.2/3.3 V and 1.2 V common mode, its code held, the offset read
+at -40 C (1.08/3.0 V) and at 105 C (1.32/3.6 V), then the raw offset read again at 27 C. All 80
+samples completed. Sigmas are signoff's, over the 40.
+
+.. list-table:: make held, run H
+   :header-rows: 1
+
+   * - Figure
+     - ss (slow_cold)
+     - ff (fast_hot)
+     - Limit or budget
+   * - raw offset at 27 C, range and sigma
+     - -3.26 to +6.01 mV, 2.11 mV
+     - -5.47 to +7.62 mV, 2.70 mV
+     -
+   * - code found at 27 C
+     - -5 to +9
+     - -5 to +7
+     -
+   * - offset at 27 C with the code (the search's residual)
+     - -0.44 to +0.70 mV
+     - -0.64 to +0.93 mV
+     -
+   * - held offset at -40 C
+     - -0.81 to +1.43 mV, sigma 0.59 mV
+     - -0.74 to +1.56 mV, sigma 0.52 mV
+     - +-3 mV (offset_held)
+   * - held offset at 105 C
+     - -2.07 to +1.80 mV, sigma 0.91 mV
+     - -3.18 to +4.18 mV, sigma 1.61 mV
+     - +-3 mV (offset_held)
+   * - drift from 27 C with the code held, rms, to -40 / 105 C
+     - 0.68 / 0.78 mV
+     - 0.55 / 1.38 mV
+     - 0.8 mV own drift (S2)
+   * - samples beyond +-3 mV
+     - 0
+     - 2 (samples 39 and 40, at 105 C)
+     - 0
+   * - raw offset read again (held_same_draw)
+     - 0 mV on every sample
+     - -0.047 to 0 mV
+     - +-0.1 mV
 
 Model replay (run M)
 --------------------

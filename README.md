@@ -28,49 +28,62 @@ IBIAS ------> pa_bias: mirrors, switch levels, VREF, common-mode OTA on (LSP+LSN
 ## Results
 
 The table is the own `spec/table.md` of `signoff run signoff/slicer.toml` inside `bash .ci/run`,
-run F: commit acae8cf in a clean clone with an empty HOME, 19 min 38 s of wall time on 8 cores
-and 123 min 6 s of CPU (user and system of every child); run E on 7253221 gave the same table. Both configurations ended SIGNOFF
-PASS. slicer_core (the comparator and trim DAC) is its extracted netlist in every bench and in
-the model's bench: Magic's extraction of the drawn layout, capacitance only, with the trim DAC's
+run J of the design review: commit a6d4274 in a clean clone with an empty HOME, 36 min 43 s of
+wall time on 8 cores and 241 min 42 s of CPU (user and system of every child). Run G on f4edf17
+gave the same figures but for the model's held yield and range in sigmas (design review, "Runs").
+`signoff/slicer.toml` ended SIGNOFF OPEN: what failed, the trim DAC's step and range rows and the
+model's held yield, is all on the list of open items, so the receiver is not signed off.
+`signoff run signoff/slicer_core.toml` in the same run ended SIGNOFF PASS: DRC clean in the kit's
+deck, LVS matched, 3480.5 um2, and t_cq of slicer_core alone at 20 mV 301.5 ps worst (slow_cold,
+105 C; limit 500 ps). Every row of the specification (the first sixteen) is met.
+
+slicer_core (the comparator and trim DAC) is its extracted netlist in every bench and in the
+model's bench: Magic's extraction of the drawn layout, capacitance only, with the trim DAC's
 fingers merged (layout/merge_fingers.py). The other blocks are schematics with estimated wire
 loads. The status column reads "on the schematic" all the same; the run's netlists folder shows
 slicer_core as the extracted netlist. "Where" is the corner and condition of the worst value;
-each row's values are in that run's `spec/values.csv`. The last seven rows are the project's own.
-The model, logic and flow rows come from command benches: the Python model fitted at each
-corner, the trim logic's Icarus bench, and the stock OpenROAD flow. `signoff run
-signoff/slicer_core.toml` in the same run: DRC clean in the kit's deck, LVS matched, 3480 um2,
-and t_cq of slicer_core alone at 20 mV 301.5 ps worst (slow_cold, 105 C; limit 500 ps).
+each row's values are in that run's `spec/values.csv`. The last thirteen rows are the project's
+own. The model, logic and flow rows come from command benches: the Python model fitted at each
+corner, the trim logic's Icarus bench, and the stock OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | bit errors, 127 PRBS7 bits at 800 Mb/s, +-50 mV at the pins, typical corner | at most 0 | 0 | bits | tt vcm=0.2 | 0 | 0 | met on the schematic |
 | bit errors, 127 PRBS7 bits at 800 Mb/s, +-50 mV at the pins, every corner, extracted comparator | at most 0 | 0 | bits | tt vcm=0.2 | 0 | 0 | met on the schematic |
-| input offset after the trim search, 1.2 V common mode, 8 mismatch samples per corner | at least -3, at most 3 | -0.50497 | mV | fast_hot sample 5 | -0.50497 | 0.4183 | met on the schematic |
-| offset shift after trim over 0.2 to 2.2 V common mode, same samples | at most 10 | 3.4012 | mV | slow_cold sample 7 | 0.35994 | 3.4012 | met on the schematic |
-| clock-to-output delay at 20 mV input, extracted comparator | at most 500 | 387.71 | ps | slow_cold temp=105 vcm=0.2 | 169.18 | 387.71 | met on the schematic |
+| input offset after the trim search, 1.2 V common mode, 8 mismatch samples per corner | at least -3, at most 3 | -0.50496 | mV | fast_hot sample 5 | -0.50496 | 0.41831 | met on the schematic |
+| offset shift after trim over 0.2 to 2.2 V common mode, same samples | at most 10 | 3.4014 | mV | slow_cold sample 7 | 0.35994 | 3.4014 | met on the schematic |
+| clock-to-output delay at 20 mV input, extracted comparator | at most 500 | 387.84 | ps | slow_cold temp=105 vcm=0.2 | 169.2 | 387.84 | met on the schematic |
 | front-end noise 1 kHz to 2 GHz, input-referred by midband gain, estimated from .noise | at most 1000 | 179.09 | uV | fast_hot vcm=0.2 | 87.843 | 179.09 | met on the schematic |
 | power from VDDH and VDDL at 800 Mb/s, typical corner | at most 12 | 7.6891 | mW | tt vcm=0.2 | 5.6378 | 7.6891 | met on the schematic |
 | latch input common mode at every supply and input common mode | at least 0.6, at most 0.9 | 0.84606 | V | slow_cold vcm=1.2 vdd=1.32 vddh=3.6 | 0.68996 | 0.84606 | met on the schematic |
 | phase margin of the common-mode feedback loop at every supply and input common mode | at least 45 | 62.867 | deg | slow_cold vcm=0.2 vdd=1.08 vddh=3.6 | 62.867 | 96.187 | met on the schematic |
-| model delay against transistors at 5, 20 and 100 mV overdrive | at most 20 | 1.5342 | % | fast_hot | 0.87664 | 1.5342 | met on the schematic |
+| model delay against transistors at 5, 20 and 100 mV overdrive | at most 20 | 1.4497 | % | fast_hot | 0.924 | 1.4497 | met on the schematic |
 | failures of the self-checking bench of the trim search, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations of the trim search's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| setup and hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0394 | ns | tt | 0.0394 | 0.0394 | met |
+| setup and hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0307 | ns | tt | 0.0307 | 0.0307 | met |
 | bit errors, 127 PRBS7 bits at 1.25 Gb/s, +-50 mV, every corner | at most 0 | 0 | bits | tt vcm=0.2 | 0 | 0 | met on the schematic (stretch) |
-| offset sigma before trim, 1.2 V common mode | at most 8 | 4.0849 | mV | fast_hot, sigma of 8 samples | 1.6831 | 4.0849 | met on the schematic (stretch) |
-| trim search half step at the pins, in steps, 1.2 V common mode | at least 0.25, at most 0.75 | 0.66476 | steps | slow_cold | 0.34612 | 0.66476 | met on the schematic |
+| offset sigma before trim, 1.2 V common mode | at most 8 | 4.0849 | mV | fast_hot, sigma of 8 samples | 1.6833 | 4.0849 | met on the schematic (stretch) |
+| input offset trimmed at 27 C and held, worse of -40 C (1.08 V, 3.0 V) and 105 C (1.32 V, 3.6 V), 1.2 V common mode | at least -3, at most 3 | -2.46 | mV | fast_hot sample 4 | -2.46 | 1.5547 | met on the schematic |
+| raw offset read again at the end of the held bench's run, less the first reading | at least -0.1, at most 0.1 | 0 | mV | tt sample 1 | 0 | 0 | met on the schematic |
+| trim search half step at the pins, in steps, 1.2 V common mode | at least 0.25, at most 0.75 | 0.67254 | steps | slow_cold | 0.34858 | 0.67254 | met on the schematic |
+| trim step from code -1 to 0 at the pins, 1.2 V common mode | at least 1.3, at most 2 | 0.31151 | mV | slow_cold | 0.31151 | 1.7153 | missed on the schematic |
+| trim step, mean over the codes, at the pins, 1.2 V common mode | at least 1.3, at most 2 | 0.37013 | mV | slow_cold | 0.37013 | 1.225 | missed on the schematic |
+| trim range each side at the pins, 1.2 V common mode | at least 20 | 5.737 | mV | slow_cold | 5.737 | 18.988 | missed on the schematic |
 | width of the band where the decision depends on history, slow ramp up and down, 1.2 V common mode | at most 0.2 | 0.042001 | mV | slow_cold | 0 | 0.042001 | met on the schematic |
-| share of parts trimmed within +-3 mV, trim search replayed on 10,000 parts, model (raw spread of the front end only) | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
-| log10 of the bit error rate at +-50 mV, 800 Mb/s, mid-eye, 3 mV residual offset, model | at most -12 | -8180.8 | log10 | fast_hot | -25695 | -8180.8 | met on the schematic |
-| trim range each side over the raw offset sigma of 12 mismatch seeds (front end only), model | at least 3.3 | 4.0986 | sigma | slow_cold | 4.0986 | 11.272 | met on the schematic |
+| share of parts trimmed within +-3 mV, trim search replayed on 10,000 parts at the corner's conditions, model (raw spread of the whole receiver, 12 seeds) | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
+| log10 of the bit error rate at +-50 mV, 800 Mb/s, mid-eye, 3 mV residual offset, model | at most -12 | -8180.9 | log10 | fast_hot | -25695 | -8180.9 | met on the schematic |
+| trim range each side over the raw offset sigma of 12 mismatch seeds (whole receiver, pins to DEC), model | at least 3.3 | 3.6543 | sigma | slow_cold | 3.6543 | 5.9662 | met on the schematic |
+| share of parts within +-3 mV at -40 C and at 105 C after one trim at 27 C, replayed on 100,000 parts drawn from 12 seeds' raw offsets and drifts, model | at least 99.9 | 93.937 | % | fast_hot | 93.937 | 99.905 | missed on the schematic |
 | failures of the trim logic's bench on the routed netlist, Icarus with the kit's cell models | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset on the routed netlist, Icarus with the kit's cell models | at most 0 | 0 |  | tt | 0 | 0 | met |
 
-Open items stay in `signoff/pending`, printed by CI: the trim step does not track the front end
-over corners, and after one trim at 27 C the model's replay of the production trim keeps fewer
-than 99.9 % of parts within +-3 mV at 105 C (row model_held_yield, added after run F, with the
-model bench's raw offset of the whole receiver in place of the front end's; design review E4).
+Open items stay in `signoff/pending`, printed by CI. The trim DAC's step is 0.31 to 1.72 mV at
+the pins against the project's 1.3 to 2.0 mV, and it moves by -45 to +29 % between 27 C and the
+temperature ends (trim_tracking, after three recorded attempts); a part trimmed once at 27 C keeps
+its held offset within +-3 mV in CI's four samples a corner, but 2 of 40 ff samples in `make held`
+and 6 % of the model's ff parts leave it at 105 C, mostly through the raw offset's own drift
+(raw_offset_drift, model_held_yield). CI takes 36 min 43 s against a 30 min target (ci_time).
 The datasheet gives each figure with its corner and source.
 
 ## Getting started

@@ -68,17 +68,20 @@ extracted; `make front-delay`, run T).
 
 ## Electrical characteristics
 
-All figures in this section come from run D, `bash .ci/run` on commit 4964964 in a clean clone
-with an empty HOME (sign-off of `signoff/slicer.toml` and `signoff/slicer_core.toml`), unless a
-row names another. Transistor figures are extracted (slicer_core from its layout, the rest
-schematics); "min" and "max" are over every corner and condition that the row's bench runs, and
-"typ" is the tt figure where the bench runs at tt.
+All figures in this section come from run J, `bash .ci/run` on commit a6d4274 in a clean clone
+with an empty HOME (sign-off of `signoff/slicer.toml` and `signoff/slicer_core.toml`; design
+review, "Runs"), unless a row names another. Transistor figures are extracted (slicer_core from
+its layout, the rest schematics); "min" and "max" are over every corner and condition that the
+row's bench runs, and "typ" is the tt figure where the bench runs at tt. The sign-off's own
+table (the README's) reads "met on the schematic" for these rows all the same, as the other
+blocks are schematics; its run's netlists folder shows slicer_core as the extracted netlist,
+which the source column here names.
 
 | parameter | conditions | min | typ | max | unit | where min / max | source |
 |---|---|---|---|---|---|---|---|
 | bit errors, 127 PRBS7 bits | 800 Mb/s, +-50 mV, 0.2, 1.2 and 2.2 V, every corner | 0 | 0 | 0 | bits | | extracted |
 | bit errors, 127 PRBS7 bits | 1.25 Gb/s, the same conditions | 0 | 0 | 0 | bits | | extracted |
-| clock-to-output delay, CLK to DEC | 20 mV at the pins, -40 and 105 C, 0.2 to 2.2 V | 169.2 | 220.2 (tt, -40 C, 1.2 V) | 387.7 | ps | fast_hot -40 C 2.2 V / slow_cold 105 C 0.2 V | extracted |
+| clock-to-output delay, CLK to DEC | 20 mV at the pins, -40 and 105 C, 0.2 to 2.2 V | 169.2 | 220.2 (tt, -40 C, 1.2 V) | 387.8 | ps | fast_hot -40 C 2.2 V / slow_cold 105 C 0.2 V | extracted |
 | clock-to-output delay, slicer_core alone | 20 mV at its inputs from the lshift's impedance, srbuf load, -40 and 105 C | | | 301.5 | ps | slow_cold 105 C | extracted (slicer_core.toml) |
 | offset after trim | 1.2 V, trim search at the corner, 8 samples a corner | -0.50 | | +0.42 | mV | fast_hot sample 5 / tt sample 2 | extracted |
 | offset before trim, sigma | 1.2 V, 8 samples a corner | 1.68 | 2.07 | 4.08 | mV | slow_cold / fast_hot | extracted |
@@ -86,7 +89,7 @@ schematics); "min" and "max" are over every corner and condition that the row's 
 | trim step, code -1 to 0 | at the pins, 1.2 V | 0.31 | 1.30 | 1.72 | mV | slow_cold / fast_hot | extracted (dac_step) |
 | trim step, mean of -16 to 15 | at the pins, 1.2 V | 0.37 | 0.85 | 1.23 | mV | slow_cold / fast_hot | extracted (dac_step) |
 | trim range each side | at the pins, 1.2 V | 5.7 | 13.2 | 19.0 | mV | slow_cold / fast_hot | extracted (dac_step) |
-| search half step | SRCH high, in steps | 0.35 | 0.35 | 0.66 | steps | tt / slow_cold | extracted (dac_step) |
+| search half step | SRCH high, in steps | 0.35 | 0.35 | 0.67 | steps | tt / slow_cold | extracted (dac_step) |
 | hysteresis band | slow ramp up and down, 0.04 mV a clock, 1.2 V | 0 | 0 | 0.042 | mV | tt / slow_cold | extracted |
 | front-end noise, input-referred | 1 kHz to 2 GHz, .noise, referred by the 10 MHz gain | 87.8 | | 179.1 | uV rms | slow_cold 2.2 V / fast_hot 0.2 V | schematic front end, clock stopped (estimate) |
 | power, VDDH and VDDL | 800 Mb/s, PRBS7, tt | 5.64 | 6.54 (1.2 V) | 7.69 | mW | 2.2 V / 0.2 V | extracted |
@@ -94,53 +97,49 @@ schematics); "min" and "max" are over every corner and condition that the row's 
 | common-mode loop phase margin | every supply and input common mode | 62.9 | | 96.2 | deg | slow_cold 0.2 V 1.08 V 3.6 V / slow_cold 2.2 V 1.32 V 3.0 V | extracted |
 | front-end gain, 10 MHz | LSP - LSN over the pins, 1.2 V | 5.53 | 6.55 | 7.14 | V/V | fast_hot / slow_cold | model bench (.ac) |
 | front-end bandwidth | -3 dB, 1.2 V | 0.39 | 0.44 | 0.48 | GHz | fast_hot / slow_cold | model bench (.ac) |
-| regeneration time constant tau | fit of t0 + tau ln(1 + V1/Vod) | 21.3 | 29.3 | 52.1 | ps | fast_hot / slow_cold | model |
-| model delay error | 5, 20 and 100 mV, both edges (never fitted on) | | 0.95 | 1.53 | % | / fast_hot | model against extracted |
+| regeneration time constant tau | fit of t0 + tau ln(1 + V1/Vod) | 21.3 | 29.3 | 51.2 | ps | fast_hot / slow_cold | model |
+| model delay error | 5, 20 and 100 mV, both edges (never fitted on) | | 0.92 | 1.45 | % | / fast_hot | model against extracted |
 | retiming flop setup | sg13g2_dfrbpq_1, 10 % push-out | 90 | 119 | 212 | ps | fast_hot / slow_cold | schematic (kit cell) |
 | bit error rate, log10 | +-50 mV, 800 Mb/s, mid-eye, 3 mV residual offset | | -15707 | -8181 | | / fast_hot | model |
-| trim yield | trim search replayed on 10,000 parts, within +-3 mV | 100 | 100 | | % | | model (raw spread of the front end only) |
+| trim yield | trim search replayed on 10,000 parts at the corner's conditions, within +-3 mV | 100 | 100 | | % | | model (raw spread of the whole receiver, 12 seeds) |
+| trim range over the raw offset sigma | range each side over the sigma of 12 seeds, pins to DEC | 3.65 | 5.97 | | sigma | slow_cold / | model (whole receiver) |
+| offset held after one trim | trimmed at 27 C, 1.2/3.3 V; read at -40 C (1.08/3.0 V) and 105 C (1.32/3.6 V), 1.2 V; 4 samples a corner | -2.46 | | +1.55 | mV | fast_hot sample 4 / fast_hot sample 1, both at 105 C | extracted (held bench) |
+| share within +-3 mV after one trim | the production trim replayed on 100,000 parts, read at -40 C and 105 C | 93.94 | 99.78 | 99.91 | % | fast_hot / slow_cold | model (whole receiver) |
 | trim logic, bench failures and unknowns after reset | Icarus, RTL | | 0 and 0 | | | | logic bench |
-| trim logic on the routed netlist, bench failures and unknowns after reset | Icarus, the kit's cell models, zero delay (run E, commit 7253221) | | 0 and 0 | | | | flow's netlist |
-| trim logic, timing slack | stock OpenROAD flow, slow and fast, 5 % derate, 800 MHz | 0.039 | | | ns | setup at slow | flow (routed, OpenRCX) |
+| trim logic on the routed netlist, bench failures and unknowns after reset | Icarus, the kit's cell models, zero delay | | 0 and 0 | | | | flow's netlist |
+| trim logic, timing slack | stock OpenROAD flow, slow and fast, 5 % derate, 800 MHz | 0.031 | | | ns | setup at slow | flow (routed, OpenRCX) |
 | trim logic, routing and DRC violations | | | 0 | | | | flow |
 
 The model's delay against the transistors at the points it was never fitted on:
 
 | corner | overdrive (mV) | edge | transistors (ps) | model (ps) | error (%) |
 |---|---|---|---|---|---|
-| tt | 5 | rise | 264.2 | 265.0 | +0.33 |
-| tt | 5 | fall | 280.2 | 279.2 | -0.34 |
-| tt | 20 | rise | 228.8 | 227.6 | -0.55 |
-| tt | 20 | fall | 244.1 | 242.0 | -0.84 |
-| tt | 100 | rise | 192.6 | 193.4 | +0.41 |
-| tt | 100 | fall | 206.0 | 207.9 | +0.95 |
-| slow_cold | 5 | rise | 335.6 | 338.6 | +0.88 |
-| slow_cold | 5 | fall | 356.7 | 355.0 | -0.46 |
-| slow_cold | 20 | rise | 285.1 | 286.7 | +0.56 |
-| slow_cold | 20 | fall | 309.0 | 307.8 | -0.41 |
-| slow_cold | 100 | rise | 257.0 | 257.6 | +0.25 |
-| slow_cold | 100 | fall | 278.4 | 279.6 | +0.43 |
-| fast_hot | 5 | rise | 236.0 | 236.0 | +0.00 |
-| fast_hot | 5 | fall | 248.5 | 247.5 | -0.41 |
-| fast_hot | 20 | rise | 207.8 | 206.5 | -0.63 |
-| fast_hot | 20 | fall | 220.2 | 218.6 | -0.74 |
-| fast_hot | 100 | rise | 171.6 | 173.8 | +1.27 |
-| fast_hot | 100 | fall | 183.2 | 186.0 | +1.53 |
+| tt | 5 | rise | 264.2 | 265.0 | +0.30 |
+| tt | 5 | fall | 280.2 | 279.3 | -0.31 |
+| tt | 20 | rise | 228.8 | 227.8 | -0.43 |
+| tt | 20 | fall | 244.1 | 241.8 | -0.92 |
+| tt | 100 | rise | 192.6 | 193.7 | +0.55 |
+| tt | 100 | fall | 205.9 | 207.7 | +0.85 |
+| slow_cold | 5 | rise | 335.7 | 338.9 | +0.95 |
+| slow_cold | 5 | fall | 356.7 | 355.1 | -0.45 |
+| slow_cold | 20 | rise | 285.2 | 286.6 | +0.49 |
+| slow_cold | 20 | fall | 309.2 | 308.5 | -0.22 |
+| slow_cold | 100 | rise | 257.0 | 257.2 | +0.07 |
+| slow_cold | 100 | fall | 278.5 | 280.1 | +0.58 |
+| fast_hot | 5 | rise | 236.0 | 236.0 | -0.02 |
+| fast_hot | 5 | fall | 248.4 | 247.6 | -0.34 |
+| fast_hot | 20 | rise | 207.9 | 206.8 | -0.54 |
+| fast_hot | 20 | fall | 220.2 | 218.3 | -0.84 |
+| fast_hot | 100 | rise | 171.6 | 174.1 | +1.45 |
+| fast_hot | 100 | fall | 183.2 | 185.6 | +1.35 |
 
 The model bench's delay runs at each corner's own temperature, with the level held for two
 clocks, so its 20 mV figure (242 ps at tt, 27 C) differs from the delay bench's, which runs at -40
 and 105 C.
 
-Two limits of the figures should be kept in mind. The trim step does not track the front end
-over corners (0.31 mV at slow_cold against 1.72 mV at fast_hot for code -1 to 0), so the trim
-rows hold because the search runs at each corner, and a code found at room temperature moves the
-threshold by a different amount elsewhere. The model's trim yield above took the front end's DC
-offset alone (1.13 to 1.64 mV over 12 seeds). The model bench now reads the whole receiver's raw
-offset, pins to DEC, on its 12 seeds (run M of the design review, outside CI): 2.14, 1.55 and
-4.49 mV at tt, slow_cold and fast_hot, close to the trim bench's figure above, and the trim yield
-stays 100 % at each corner's conditions. Trimmed once at 27 C as below, the replay keeps 99.772,
-99.899 and 93.772 % of parts within +-3 mV at both temperature ends at tt's, ss's and ff's
-process, every loss at 105 C: the limit of +-3 mV after one trim is not yet met over temperature.
+The offset rows above trim each part at the corner where it is read, as the specification's
+offset row asks. A part is trimmed once, at 27 C, and then used from -40 to 105 C; what that
+holds is in "What one trim holds" below, and it does not yet hold +-3 mV at every part.
 
 
 ## Trimming in production
@@ -163,16 +162,53 @@ The tester trims each receiver once, with the part at room temperature and typic
    fuse-valid bit, and read dac_code back: it must equal the code written.
 8. Check the trimmed offset against its limit: with +3 mV differential at the pins (1.2 V common
    mode), DOUT must be 1 on every one of 256 clocks, and with -3 mV it must be 0 on every one. The
-   receiver's noise (0.18 mV rms at most, the noise row of run D, an estimate from .noise) is
+   receiver's noise (0.18 mV rms at most, the noise row of runs D and J, an estimate from .noise) is
    more than ten times smaller than the margin, so a part
    that fails either read has an offset beyond +-3 mV. Reject it.
 
 The Python model replays this procedure (see below).
 
+### What one trim holds
+
+A code found at 27 C and 1.2/3.3 V is kept at -40 C and 105 C, where both the raw offset and the
+DAC's step have moved. The step at the pins, 1.2 V common mode, at each process with its
+corner's passives, at 27 C with 1.2/3.3 V and at each temperature end with that end's supplies
+(-40 C: 1.08/3.0 V; 105 C: 1.32/3.6 V); dac_step bench, slicer_core extracted, `make steps`
+(run T of the design review, on a2fc887):
+
+| process | 27 C: code -1 to 0 / mean / range each side (mV) | -40 C | 105 C | mean step change from 27 C |
+|---|---|---|---|---|
+| ss (wcs passives) | 0.99 / 0.67 / 10.4 | 0.31 / 0.37 / 5.7 | not run | -45 % at -40 C |
+| tt | 1.30 / 0.85 / 13.2 | 0.70 / 0.56 / 8.7 | 1.60 / 1.10 / 17.0 | -34 % at -40 C, +29 % at 105 C |
+| ff (bcs passives) | 1.43 / 1.01 / 15.7 | not run | 1.72 / 1.23 / 19.0 | +21 % at 105 C |
+
+The held offset, each sample trimmed once by the trim logic at 27 C, 1.2/3.3 V and 1.2 V common
+mode at its process and passives, its code held and the offset read at -40 C and 105 C with
+those ends' supplies (held bench, slicer_core extracted):
+
+| process | samples | held offset at -40 C (mV) | held offset at 105 C (mV) | beyond +-3 mV | run |
+|---|---|---|---|---|---|
+| ss (slow_cold) | 40 | -0.81 to +1.43 | -2.07 to +1.80 | 0 | `make held`, run H (a2fc887) |
+| ff (fast_hot) | 40 | -0.74 to +1.56 | -3.18 to +4.18 | 2, both at 105 C | `make held`, run H (a2fc887) |
+| tt | 4 (CI) | -0.28 to +0.28 | -0.98 to +1.18 | 0 | `.ci/run`, runs G (f4edf17) and J (a6d4274) |
+| ss (slow_cold) | 4 (CI) | -0.70 to +0.39 | -0.44 to +1.23 | 0 | `.ci/run`, runs G and J |
+| ff (fast_hot) | 4 (CI) | -0.55 to +0.41 | -2.46 to +1.55 | 0 | `.ci/run`, runs G and J |
+
+The model replays the same procedure on 100,000 parts a corner (raw offsets and drifts of its
+12 seeds, whole receiver, run M of the design review): 99.772 % (tt), 99.899 % (ss) and 93.772 %
+(ff) stay within +-3 mV at both ends, every loss at 105 C, in line with the 0 and 2 of 40
+samples above; in CI (run J, the DAC read at each condition in a run of its own) 99.782, 99.905
+and 93.937 %, so ss's process sits at the 99.9 % line. The two ff samples that fail had small raw offsets at 27 C (-0.98 and -0.55 mV,
+codes -1 and 0): the loss is the raw offset's own drift to 105 C (1.38 mV rms at ff against the
+0.8 mV budget), more than the step's change. Until the trim DAC's step follows the comparator
+and that drift shrinks (the open items trim_tracking and raw_offset_drift), a part that must
+hold +-3 mV over temperature should be trimmed at its operating temperature, or screened at
+105 C as in step 8 of the procedure.
+
 ## Area
 
 The drawn core, slicer_core (the latch, its trim DAC, substrate ties and guard ring), is
-3480 um2 in sign-off (`signoff run signoff/slicer_core.toml` in run D, cell area from the layout built by
+3480 um2 in sign-off (`signoff run signoff/slicer_core.toml` in run J, cell area from the layout built by
 `layout/slicer_core.py`). The rest of the macro is not drawn yet. Its area is estimated from the
 schematics: each MOS as its width times its length plus 1.2 um of source and drain, times 1.5
 for wells and guard rings; each rppd as 1.5 times its width times its length plus 1 um of heads;
@@ -191,7 +227,7 @@ each MIM capacitor as 1.3 times its plate.
 
 The MIM capacitors (about 4,600 um2 of the estimate) can sit above other circuits, which would
 bring the macro near 19,000 um2. The trim logic is synthesised separately and placed with the
-chip's standard cells; its cell area is in the flow's report (4,463 um2 of cells, 224 cells, in a 133.6 um square die at 48 % utilisation; run D).
+chip's standard cells; its cell area is in the flow's report (4,797 um2 of cells, 253 cells besides 1,465 fill cells, in a 136.9 um square die at 48 % utilisation; run J).
 
 
 ## Power-up
@@ -237,6 +273,8 @@ These run outside CI. Each was recorded with its run.
 | `make mc` (commit de39adc) | trim bench, 40 mismatch samples, slow_cold, extracted | raw sigma 1.73 mV; trimmed -0.24 to +0.28 mV; shift rms 1.71 mV, worst 4.49 mV; no sample failing a row |
 | `make crossings` (commits de39adc and 4964964) | shortest benches and two trim samples at nine crossings, extracted | no bit errors; t_cq 415.2 ps worst (ss, bcs, 105 C); latch common mode 0.677 to 0.858 V; loop margin 59.0 deg worst; trimmed offset -0.51 to +0.49 mV; shift 2.36 mV worst |
 | power-up (commit 4964964) | twelve runs, see the power-up section | starts in every run; 1.636 V on lv gates only with VDDL first and a 50 ns ramp |
+| `make held` (commit a2fc887, run H) | held bench, 40 mismatch samples at ss's and 40 at ff's process, extracted: trimmed once at 27 C, read at -40 and 105 C | ss: -2.07 to +1.80 mV, none beyond +-3 mV; ff: -3.18 to +4.18 mV, 2 of 40 beyond +-3 mV, both at 105 C; raw offset read again within 0.047 mV |
+| `make steps` and `make front-delay` (commit a2fc887, run T) | dac_step and fe_ac at seven points; the front end's delay at 18 points, extracted | mean step 0.37 to 1.23 mV, change from 27 C -45 to +29 %; front-end gain 5.53 to 7.29; delay 260 to 790 ps |
 | `make model-replay` on run M's fits (design review) | the trim search replayed on 100,000 parts a corner, whole receiver's raw spread; then the production trim, at 27 C, read at -40 C and 105 C | at each corner's conditions: 100.000 % within +-3 mV at tt, slow_cold and fast_hot, largest residual 1.05, 1.71 and 1.71 mV; trimmed at 27 C: within +-3 mV at both ends 99.772, 99.899 and 93.772 %, largest residual at the ends 4.63, 4.07 and 7.02 mV |
 | `make model-replay` on run D's fits | the trim search replayed on 100,000 parts a corner | within +-3 mV: 100.000 % at tt, slow_cold and fast_hot; beyond half a mean step: 15.3, 24.1 and 15.5 % (the DAC's mid-scale DNL of about 0.7 step); largest residual 0.83, 0.84 and 1.30 mV |
 

@@ -369,6 +369,18 @@ once its last phase is out (about 220 of its 380 ns) and hyst ramps over 40 cloc
 dac_step's half step moved by 0.09 steps at 1e-3. Six trim runs (two samples at three corners)
 took 844 s of CPU with the machine loaded by other jobs.
 
+**CI's wall time, third pass.** With the held bench and the model bench's 12 seeds at three
+temperatures, CI took 55 min 39 s (run G, 286 CPU-minutes). Cause: the model bench ran its
+decks one after another, about 14 min a corner, once in the spec check and once more under the
+fault trim_mirror_third, while most cores sat idle; the held runs came last and made the spec
+check's tail. Fix: each seed runs in a run folder of its own, four seeds at a time (half the
+cores, as signoff runs the three corners at once), the DAC's thresholds take one run a
+condition, and each deck's CPU is read from its own child (wait4) as the runs overlap. The seeds'
+raw offsets came out bit for bit as before; the DAC's thresholds at codes 4, 8 and -16, read in
+runs of their own condition, moved by up to 0.06 mV (0.49 mV at code -16, fast_hot's process,
+-40 C), which moved model_held_yield by 0.006 to 0.17 points. Run J: 36 min 43 s and 242
+CPU-minutes, faults 499 s instead of 1368 s; still over the 30 min target (ci_time).
+
 **Icarus.** It rejects unpacked array parameters (the instrument's common-mode steps are a
 function instead), and its $isunknown is wrong on a concatenation (use a reduction XOR
 compared with x).
