@@ -117,7 +117,7 @@ named here are listed below the table.
      - high
      - None yet. The rows trim at each corner, as the specification's offset row does, and hold. The likely cause is the DAC's PMOS steering switches, whose drive falls with FN/FP during integration and with the PMOS threshold at -40 C; NMOS steering, or a replica that follows the front end's gain, is the next step.
      - dac_step at three corners (run C); the model's DAC readings (model bench); pending item trim_tracking
-     - Open after three attempts (S1 below and the design notes); trim_tracking stays pending.
+     - Open after three attempts (S1 below and the design notes); trim_tracking stays pending. What it costs a part trimmed once: run T gives the step at each process's temperature ends, run H and CI's held rows the held offset (S2).
    * - E3
      - fuse_valid rising during a search: the search runs on, counts decisions made at the fused code, and writes a result that did not come from trimming to code_out with done.
      - low
@@ -147,7 +147,7 @@ named here are listed below the table.
      - medium
      - One held sample timed at slow_cold first (about 110 s of CPU, against 200 s for a trim run), four samples a corner in CI, 40 in ``make held``; the held bench reads the ends by bisection in the deck, with the logic in the loop at 27 C only.
      - ``.ci/run``'s printed wall and CPU time (run G)
-     - Not met. Run G (f4edf17): 55 min 39 s of wall time and 286 min 46 s of CPU; the model bench read its 12 seeds and the DAC's conditions one after another, about 14 min a corner, in the spec check (1897 s) and again under the fault trim_mirror_third (faults 1368 s). Run J (a6d4274), the seeds side by side, each in a run folder of its own, and the DAC's conditions one run each: 36 min 43 s of wall time and 241 min 42 s of CPU (spec check 1631 s, faults 499 s). At 242 CPU-minutes a run packed without a gap would still take 30 min on 8 cores, and the spec check's last 250 s ran the three dac_step runs alone. Pending item ci_time.
+     - Not met. Run G (f4edf17): 55 min 39 s of wall time and 286 min 46 s of CPU; the model bench read its 12 seeds and the DAC's conditions one after another, about 14 min a corner, in the spec check (1897 s) and again under the fault trim_mirror_third (faults 1368 s). Run J (a6d4274), the seeds side by side, each in a run folder of its own, and the DAC's conditions one run each: 36 min 43 s of wall time and 241 min 42 s of CPU (spec check 1631 s, faults 499 s). At 242 CPU-minutes a run packed without a gap would still take 30 min on 8 cores, and the spec check's last 250 s ran the three dac_step runs alone. Run L (4b72bfb), dac_step's rows ahead of the held rows: 37 min 47 s and 264 min 48 s of CPU (spec check 1736 s, faults 450 s); the dac_step runs ended at 1543 s, and the held runs became the tail (1689 s), so the order gained nothing. Pending item ci_time.
 
 Runs
 ----
@@ -179,8 +179,10 @@ Runs
   99.899, 93.772), model_range_sigmas 5.97, 3.65 and 4.22 (run G: 5.95, 3.65, 4.22): read
   in runs of their own condition, the DAC's thresholds at codes -1, 0, 1 and 2 kept run G's
   figures, those at codes 4 and 8 moved by up to 0.06 mV, and code -16's by 0.49 mV at
-  fast_hot's process at -40 C (mean step there 0.796 mV against 0.810). Its ``spec/table.md``
-  is the README's results table.
+  fast_hot's process at -40 C (mean step there 0.796 mV against 0.810).
+- Run L: the same on 4b72bfb (the docs of runs G and J; dac_step's rows moved ahead of the held
+  rows): 37 min 47 s of wall time and 264 min 48 s of CPU, the same verdicts and every figure of
+  run J. Its ``spec/table.md`` is the README's results table.
 - Run H: ``make held`` on a2fc887 (its target's sign-off command, three runs side by side),
   slicer_core extracted: 40 samples at slow_cold and 40 at fast_hot, table below.
 - Run T: ``make steps`` and ``make front-delay`` on a2fc887, slicer_core extracted: dac_step and

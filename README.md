@@ -28,9 +28,10 @@ IBIAS ------> pa_bias: mirrors, switch levels, VREF, common-mode OTA on (LSP+LSN
 ## Results
 
 The table is the own `spec/table.md` of `signoff run signoff/slicer.toml` inside `bash .ci/run`,
-run J of the design review: commit a6d4274 in a clean clone with an empty HOME, 36 min 43 s of
-wall time on 8 cores and 241 min 42 s of CPU (user and system of every child). Run G on f4edf17
-gave the same figures but for the model's held yield and range in sigmas (design review, "Runs").
+run L of the design review: commit 4b72bfb in a clean clone with an empty HOME, 37 min 47 s of
+wall time on 8 cores and 264 min 48 s of CPU (user and system of every child). Run J on a6d4274
+gave every figure the same; run G on f4edf17 the same but for the model's held yield and range in
+sigmas (design review, "Runs").
 `signoff/slicer.toml` ended SIGNOFF OPEN: what failed, the trim DAC's step and range rows and the
 model's held yield, is all on the list of open items, so the receiver is not signed off.
 `signoff run signoff/slicer_core.toml` in the same run ended SIGNOFF PASS: DRC clean in the kit's
@@ -64,12 +65,12 @@ corner, the trim logic's Icarus bench, and the stock OpenROAD flow.
 | setup and hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0307 | ns | tt | 0.0307 | 0.0307 | met |
 | bit errors, 127 PRBS7 bits at 1.25 Gb/s, +-50 mV, every corner | at most 0 | 0 | bits | tt vcm=0.2 | 0 | 0 | met on the schematic (stretch) |
 | offset sigma before trim, 1.2 V common mode | at most 8 | 4.0849 | mV | fast_hot, sigma of 8 samples | 1.6833 | 4.0849 | met on the schematic (stretch) |
-| input offset trimmed at 27 C and held, worse of -40 C (1.08 V, 3.0 V) and 105 C (1.32 V, 3.6 V), 1.2 V common mode | at least -3, at most 3 | -2.46 | mV | fast_hot sample 4 | -2.46 | 1.5547 | met on the schematic |
-| raw offset read again at the end of the held bench's run, less the first reading | at least -0.1, at most 0.1 | 0 | mV | tt sample 1 | 0 | 0 | met on the schematic |
 | trim search half step at the pins, in steps, 1.2 V common mode | at least 0.25, at most 0.75 | 0.67254 | steps | slow_cold | 0.34858 | 0.67254 | met on the schematic |
 | trim step from code -1 to 0 at the pins, 1.2 V common mode | at least 1.3, at most 2 | 0.31151 | mV | slow_cold | 0.31151 | 1.7153 | missed on the schematic |
 | trim step, mean over the codes, at the pins, 1.2 V common mode | at least 1.3, at most 2 | 0.37013 | mV | slow_cold | 0.37013 | 1.225 | missed on the schematic |
 | trim range each side at the pins, 1.2 V common mode | at least 20 | 5.737 | mV | slow_cold | 5.737 | 18.988 | missed on the schematic |
+| input offset trimmed at 27 C and held, worse of -40 C (1.08 V, 3.0 V) and 105 C (1.32 V, 3.6 V), 1.2 V common mode | at least -3, at most 3 | -2.46 | mV | fast_hot sample 4 | -2.46 | 1.5547 | met on the schematic |
+| raw offset read again at the end of the held bench's run, less the first reading | at least -0.1, at most 0.1 | 0 | mV | tt sample 1 | 0 | 0 | met on the schematic |
 | width of the band where the decision depends on history, slow ramp up and down, 1.2 V common mode | at most 0.2 | 0.042001 | mV | slow_cold | 0 | 0.042001 | met on the schematic |
 | share of parts trimmed within +-3 mV, trim search replayed on 10,000 parts at the corner's conditions, model (raw spread of the whole receiver, 12 seeds) | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
 | log10 of the bit error rate at +-50 mV, 800 Mb/s, mid-eye, 3 mV residual offset, model | at most -12 | -8180.9 | log10 | fast_hot | -25695 | -8180.9 | met on the schematic |
@@ -83,7 +84,7 @@ the pins against the project's 1.3 to 2.0 mV, and it moves by -45 to +29 % betwe
 temperature ends (trim_tracking, after three recorded attempts); a part trimmed once at 27 C keeps
 its held offset within +-3 mV in CI's four samples a corner, but 2 of 40 ff samples in `make held`
 and 6 % of the model's ff parts leave it at 105 C, mostly through the raw offset's own drift
-(raw_offset_drift, model_held_yield). CI takes 36 min 43 s against a 30 min target (ci_time).
+(raw_offset_drift, model_held_yield). CI takes 37 min 47 s (run L) against a 30 min target (ci_time).
 The datasheet gives each figure with its corner and source.
 
 ## Getting started

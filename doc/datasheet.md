@@ -70,7 +70,7 @@ extracted; `make front-delay`, run T).
 
 All figures in this section come from run J, `bash .ci/run` on commit a6d4274 in a clean clone
 with an empty HOME (sign-off of `signoff/slicer.toml` and `signoff/slicer_core.toml`; design
-review, "Runs"), unless a row names another. Transistor figures are extracted (slicer_core from
+review, "Runs"; run L on 4b72bfb gave every figure the same), unless a row names another. Transistor figures are extracted (slicer_core from
 its layout, the rest schematics); "min" and "max" are over every corner and condition that the
 row's bench runs, and "typ" is the tt figure where the bench runs at tt. The sign-off's own
 table (the README's) reads "met on the schematic" for these rows all the same, as the other
@@ -190,9 +190,9 @@ those ends' supplies (held bench, slicer_core extracted):
 |---|---|---|---|---|---|
 | ss (slow_cold) | 40 | -0.81 to +1.43 | -2.07 to +1.80 | 0 | `make held`, run H (a2fc887) |
 | ff (fast_hot) | 40 | -0.74 to +1.56 | -3.18 to +4.18 | 2, both at 105 C | `make held`, run H (a2fc887) |
-| tt | 4 (CI) | -0.28 to +0.28 | -0.98 to +1.18 | 0 | `.ci/run`, runs G (f4edf17) and J (a6d4274) |
-| ss (slow_cold) | 4 (CI) | -0.70 to +0.39 | -0.44 to +1.23 | 0 | `.ci/run`, runs G and J |
-| ff (fast_hot) | 4 (CI) | -0.55 to +0.41 | -2.46 to +1.55 | 0 | `.ci/run`, runs G and J |
+| tt | 4 (CI) | -0.28 to +0.28 | -0.98 to +1.18 | 0 | `.ci/run`, runs G (f4edf17), J (a6d4274) and L (4b72bfb) |
+| ss (slow_cold) | 4 (CI) | -0.70 to +0.39 | -0.44 to +1.23 | 0 | `.ci/run`, runs G, J and L |
+| ff (fast_hot) | 4 (CI) | -0.55 to +0.41 | -2.46 to +1.55 | 0 | `.ci/run`, runs G, J and L |
 
 The model replays the same procedure on 100,000 parts a corner (raw offsets and drifts of its
 12 seeds, whole receiver, run M of the design review): 99.772 % (tt), 99.899 % (ss) and 93.772 %

@@ -379,7 +379,8 @@ condition, and each deck's CPU is read from its own child (wait4) as the runs ov
 raw offsets came out bit for bit as before; the DAC's thresholds at codes 4, 8 and -16, read in
 runs of their own condition, moved by up to 0.06 mV (0.49 mV at code -16, fast_hot's process,
 -40 C), which moved model_held_yield by 0.006 to 0.17 points. Run J: 36 min 43 s and 242
-CPU-minutes, faults 499 s instead of 1368 s; still over the 30 min target (ci_time).
+CPU-minutes, faults 499 s instead of 1368 s; still over the 30 min target (ci_time). Run L put
+dac_step's rows ahead of the held rows: 37 min 47 s, as the held runs then made the tail.
 
 **Icarus.** It rejects unpacked array parameters (the instrument's common-mode steps are a
 function instead), and its $isunknown is wrong on a concatenation (use a reduction XOR
