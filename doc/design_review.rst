@@ -147,7 +147,7 @@ named here are listed below the table.
      - medium
      - One held sample timed at slow_cold first (about 110 s of CPU, against 200 s for a trim run), four samples a corner in CI, 40 in ``make held``; the held bench reads the ends by bisection in the deck, with the logic in the loop at 27 C only.
      - ``.ci/run``'s printed wall and CPU time (run G)
-     - Not met. Run G (f4edf17): 55 min 39 s of wall time and 286 min 46 s of CPU; the model bench read its 12 seeds and the DAC's conditions one after another, about 14 min a corner, in the spec check (1897 s) and again under the fault trim_mirror_third (faults 1368 s). Run J (a6d4274), the seeds side by side, each in a run folder of its own, and the DAC's conditions one run each: 36 min 43 s of wall time and 241 min 42 s of CPU (spec check 1631 s, faults 499 s). At 242 CPU-minutes a run packed without a gap would still take 30 min on 8 cores, and the spec check's last 250 s ran the three dac_step runs alone. Run L (4b72bfb), dac_step's rows ahead of the held rows: 37 min 47 s and 264 min 48 s of CPU (spec check 1736 s, faults 450 s); the dac_step runs ended at 1543 s, and the held runs became the tail (1689 s), so the order gained nothing. Run N (050a262, no bench changed): 41 min 41 s and 283 min 44 s of CPU, so the same work varies by about 5 min from run to run. Pending item ci_time.
+     - Not met. Run G (f4edf17): 55 min 39 s of wall time and 286 min 46 s of CPU; the model bench read its 12 seeds and the DAC's conditions one after another, about 14 min a corner, in the spec check (1897 s) and again under the fault trim_mirror_third (faults 1368 s). Run J (a6d4274), the seeds side by side, each in a run folder of its own, and the DAC's conditions one run each: 36 min 43 s of wall time and 241 min 42 s of CPU (spec check 1631 s, faults 499 s). At 242 CPU-minutes a run packed without a gap would still take 30 min on 8 cores, and the spec check's last 250 s ran the three dac_step runs alone. Run L (4b72bfb), dac_step's rows ahead of the held rows: 37 min 47 s and 264 min 48 s of CPU (spec check 1736 s, faults 450 s); the dac_step runs ended at 1543 s, and the held runs became the tail (1689 s), so the order gained nothing. Run N (050a262, no bench changed): 41 min 41 s and 283 min 44 s of CPU, so the same work varies by about 5 min from run to run; run R (6e92f06) 36 min 10 s and 254 min 28 s. Pending item ci_time.
 
 Runs
 ----
@@ -187,6 +187,8 @@ Runs
   44 s of CPU, the same verdicts and every figure of run L. Its log showed that CI printed the
   open items only where a row failed (signoff's own ``[open: ...]``), not the project's own
   items such as trim_tracking; ``.ci/run`` now prints ``signoff/pending`` whole at the end.
+- Run R: the same on 6e92f06, which prints ``signoff/pending`` whole at the end: exit 0, 36 min
+  10 s of wall time and 254 min 28 s of CPU, the same verdicts and every figure of run L.
 - Run H: ``make held`` on a2fc887 (its target's sign-off command, three runs side by side),
   slicer_core extracted: 40 samples at slow_cold and 40 at fast_hot, table below.
 - Run T: ``make steps`` and ``make front-delay`` on a2fc887, slicer_core extracted: dac_step and

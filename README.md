@@ -79,12 +79,13 @@ corner, the trim logic's Icarus bench, and the stock OpenROAD flow.
 | failures of the trim logic's bench on the routed netlist, Icarus with the kit's cell models | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset on the routed netlist, Icarus with the kit's cell models | at most 0 | 0 |  | tt | 0 | 0 | met |
 
-Open items stay in `signoff/pending`, printed by CI. The trim DAC's step is 0.31 to 1.72 mV at
-the pins against the project's 1.3 to 2.0 mV, and it moves by -45 to +29 % between 27 C and the
-temperature ends (trim_tracking, after three recorded attempts); a part trimmed once at 27 C keeps
-its held offset within +-3 mV in CI's four samples a corner, but 2 of 40 ff samples in `make held`
-and 6 % of the model's ff parts leave it at 105 C, mostly through the raw offset's own drift
-(raw_offset_drift, model_held_yield). CI takes 37 min 47 s (run L) against a 30 min target (ci_time).
+Open items stay in `signoff/pending`, printed whole at the end of CI. The trim DAC's step is
+0.31 to 1.72 mV at the pins against the project's 1.3 to 2.0 mV (extracted, run L), and it moves
+by -45 to +29 % between 27 C and the temperature ends (extracted, run T; trim_tracking, after
+three recorded attempts); a part trimmed once at 27 C keeps its held offset within +-3 mV in CI's
+four samples a corner (extracted, run L), but 2 of 40 ff samples in `make held` (extracted, run H)
+and 6 % of the model's ff parts (model, run L) leave it at 105 C, mostly through the raw offset's
+own drift (raw_offset_drift, model_held_yield). CI takes 37 min 47 s (run L) against a 30 min target (ci_time).
 The datasheet gives each figure with its corner and source.
 
 ## Getting started

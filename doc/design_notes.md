@@ -382,6 +382,11 @@ runs of their own condition, moved by up to 0.06 mV (0.49 mV at code -16, fast_h
 CPU-minutes, faults 499 s instead of 1368 s; still over the 30 min target (ci_time). Run L put
 dac_step's rows ahead of the held rows: 37 min 47 s, as the held runs then made the tail.
 
+**CI's list of open items.** Run N's log showed that CI printed only the reasons of pending rows
+under which a check failed (signoff's `[open: ...]`), not the project's own items (trim_tracking,
+raw_offset_drift, ci_time and the rest). Cause: `.ci/run` relied on signoff to print the list.
+Fix: `.ci/run` prints `signoff/pending` whole after the checks, whatever they gave (run R).
+
 **Icarus.** It rejects unpacked array parameters (the instrument's common-mode steps are a
 function instead), and its $isunknown is wrong on a concatenation (use a reduction XOR
 compared with x).
